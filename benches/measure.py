@@ -1,0 +1,236 @@
+"""Measurements on ngspice wrdata output for the converter benches."""
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+
+def read_wrdata(path, names):
+    """Columns of a wrdata file by name; a name written twice (complex vector) comes back complex."""
+    if not os.path.isfile(path):
+        raise ValueError(f"missing file {path}")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if not lines:
+        raise ValueError(f"empty file {path}")
+
+    header = [name.lower() for name in lines[0]]
+    try:
+        data = np.array([[float(cell) for cell in line] for line in lines[1:]], dtype=float)
+    except ValueError as error:
+        raise ValueError(f"non-numeric value in {path}: {error}") from None
+    if data.ndim != 2 or len(data) < 2:
+        raise ValueError(f"fewer than 2 rows in {path}")
+    if data.shape[1] != len(header):
+        raise ValueError(f"{path} has {data.shape[1]} columns for {len(header)} names")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"non-finite value in {path}")
+
+    columns = {}
+    for name in names:
+        where = [index for index, column in enumerate(header) if column == name.lower()]
+        if not where:
+            raise ValueError(f"no column {name} in {path}")
+        if len(where) == 2 and where[1] == where[0] + 1:
+            columns[name] = data[:, where[0]] + 1j * data[:, where[1]]
+        else:
+            columns[name] = data[:, where[0]]
+    return columns
+
+
+def interpolate(t, i, at):
+    return float(np.interp(at, t, i))
+
+
+def charge(t, i, t0, t1):
+    """Trapezoidal integral of i over [t0, t1], interpolating at the ends."""
+    t = np.asarray(t, dtype=float)
+    i = np.asarray(i, dtype=float)
+    if t1 < t0 or t0 < t[0] or t1 > t[-1]:
+        raise ValueError(f"window [{t0}, {t1}] outside the record [{t[0]}, {t[-1]}]")
+    inside = (t > t0) & (t < t1)
+    times = np.concatenate(([t0], t[inside], [t1]))
+    values = np.concatenate(([interpolate(t, i, t0)], i[inside], [interpolate(t, i, t1)]))
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2)
+
+
+def mean_value(t, v, t0, t1):
+    return charge(t, v, t0, t1) / (t1 - t0)
+
+
+def implied_rms(y_mean, q_dac, q_ref):
+    """Output the loop settles to: y_mean*sqrt(q_dac/q_ref)."""
+    if q_ref == 0 or not q_dac / q_ref > 0:
+        raise ValueError(f"charge ratio {q_dac}/{q_ref} is not positive")
+    return y_mean * math.sqrt(q_dac / q_ref)
+
+
+def window_charge(t, q, t0, t1):
+    """Charge over [t0, t1] from a cumulative charge record, interpolating at the ends."""
+    t = np.asarray(t, dtype=float)
+    if t1 < t0 or t0 < t[0] or t1 > t[-1]:
+        raise ValueError(f"window [{t0}, {t1}] outside the record [{t[0]}, {t[-1]}]")
+    return interpolate(t, q, t1) - interpolate(t, q, t0)
+
+
+def measured(cumulative):
+    """Window charge from a current record, or from a cumulative charge record."""
+    return window_charge if cumulative else charge
+
+
+def reading(t, i_dac, i_ref, y, t0, t1, cumulative=False):
+    """Implied rms over [t0, t1] from the differential DAC and reference currents (or charges) and output."""
+    take = measured(cumulative)
+    return implied_rms(mean_value(t, y, t0, t1), take(t, i_dac, t0, t1), take(t, i_ref, t0, t1))
+
+
+def drive_ratio(t, i_dac, i_ref, t0, period, cycles, cumulative=False):
+    """Net charge into C_avg over the cycles per sum of abs(per-cycle DAC packet)."""
+    if cycles < 1 or period <= 0:
+        raise ValueError("need at least one cycle of positive period")
+    take = measured(cumulative)
+    bounds = t0 + period * np.arange(cycles + 1)
+    packets = np.array([take(t, i_dac, start, stop) for start, stop in zip(bounds[:-1], bounds[1:])])
+    drawn = take(t, i_ref, bounds[0], bounds[-1])
+    total = np.abs(packets).sum()
+    if total == 0:
+        raise ValueError("no DAC charge in the window")
+    return float((packets.sum() - drawn) / total)
+
+
+def phase_margin(freq, loop_gain):
+    """180 + arg(T) in degrees at the first |T| = 1 crossing."""
+    freq = np.asarray(freq, dtype=float)
+    gain = np.asarray(loop_gain, dtype=complex)
+    if freq.ndim != 1 or freq.shape != gain.shape or len(freq) < 2:
+        raise ValueError("frequency and loop gain must be 1-D of equal length, at least 2 points")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(gain))):
+        raise ValueError("non-finite frequency or loop gain")
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise ValueError("frequency must be positive and rising")
+    magnitude = np.abs(gain)
+    if np.any(magnitude == 0):
+        raise ValueError("zero loop gain")
+
+    phase = np.unwrap(np.angle(gain))
+    level = np.log(magnitude)
+    below = np.nonzero((level[:-1] > 0) & (level[1:] <= 0))[0]
+    if level[0] <= 0 or not len(below):
+        raise ValueError("|T| does not cross 1 from above")
+
+    k = below[0]
+    share = level[k] / (level[k] - level[k + 1])
+    crossing = np.log(freq[k]) + share * (np.log(freq[k + 1]) - np.log(freq[k]))
+    angle = phase[k] + (crossing - np.log(freq[k])) / (np.log(freq[k + 1]) - np.log(freq[k])) * (phase[k + 1] - phase[k])
+    # wrap into (-180, 180], so a phase that rises through a right-half-plane pole reads as negative margin
+    margin = 180 + np.degrees(angle)
+    return float(margin - 360 * np.ceil((margin - 180) / 360))
+
+
+def settle_pct(t, v, t_start, t_end, t_final):
+    """Remaining step at t_end in % of the whole step from t_start to t_final."""
+    start, end, final = (interpolate(t, v, at) for at in (t_start, t_end, t_final))
+    if final == start:
+        raise ValueError("no step between t_start and t_final")
+    return 100 * abs(end - final) / abs(final - start)
+
+
+def converter_command(args):
+    columns = read_wrdata(run_file(args.file), ["time", args.dac, args.ref, args.out])
+    value = reading(columns["time"], columns[args.dac], columns[args.ref], columns[args.out], args.t0, args.t1,
+                    args.cumulative)
+    return "reading_error_pct", 100 * (value - args.rms) / args.rms
+
+
+def startup_command(args):
+    ratios = []
+    for path in args.file:
+        columns = read_wrdata(run_file(path), ["time", args.dac, args.ref])
+        ratios.append(drive_ratio(columns["time"], columns[args.dac], columns[args.ref],
+                                  args.t0, args.period, args.cycles, args.cumulative))
+    return "drive_ratio", min(ratios)
+
+
+def settle_command(args):
+    errors = []
+    for path in args.file:
+        columns = read_wrdata(run_file(path), ["time", args.col])
+        errors.append(settle_pct(columns["time"], columns[args.col], args.t_start, args.t_end, args.t_final))
+    return "settle_pct", max(errors)
+
+
+def margin_command(args):
+    margins = []
+    for path in args.file:
+        columns = read_wrdata(run_file(path), ["frequency", args.re, args.im])
+        real = np.real(columns[args.re])
+        imaginary = columns[args.im]
+        imaginary = np.imag(imaginary) if np.iscomplexobj(imaginary) else imaginary
+        margins.append(phase_margin(columns["frequency"], real + 1j * imaginary))
+    return "pm_deg", min(margins)
+
+
+def parser():
+    top = argparse.ArgumentParser(description=__doc__)
+    commands = top.add_subparsers(dest="command", required=True)
+
+    converter = commands.add_parser("converter", help="reading error from the charge records")
+    converter.add_argument("file")
+    converter.add_argument("--t0", type=float, required=True)
+    converter.add_argument("--t1", type=float, required=True)
+    converter.add_argument("--rms", type=float, required=True)
+    converter.add_argument("--dac", default="i_dac")
+    converter.add_argument("--ref", default="i_ref")
+    converter.add_argument("--out", default="y")
+    converter.add_argument("--cumulative", action="store_true", help="dac and ref columns hold charge, not current")
+    converter.set_defaults(run=converter_command)
+
+    startup = commands.add_parser("startup", help="drive ratio from a discharged C_avg")
+    startup.add_argument("file", nargs="+")
+    startup.add_argument("--t0", type=float, required=True)
+    startup.add_argument("--period", type=float, required=True)
+    startup.add_argument("--cycles", type=int, required=True)
+    startup.add_argument("--dac", default="i_dac")
+    startup.add_argument("--ref", default="i_ref")
+    startup.add_argument("--cumulative", action="store_true", help="dac and ref columns hold charge, not current")
+    startup.set_defaults(run=startup_command)
+
+    settle = commands.add_parser("settle", help="remaining step in percent")
+    settle.add_argument("file", nargs="+")
+    settle.add_argument("--col", required=True)
+    settle.add_argument("--t-start", type=float, required=True)
+    settle.add_argument("--t-end", type=float, required=True)
+    settle.add_argument("--t-final", type=float, required=True)
+    settle.set_defaults(run=settle_command)
+
+    margin = commands.add_parser("margin", help="phase margin of an ac loop gain")
+    margin.add_argument("file", nargs="+")
+    margin.add_argument("--re", required=True)
+    margin.add_argument("--im", required=True)
+    margin.set_defaults(run=margin_command)
+    return top
+
+
+def run_file(path):
+    """A relative path names a file in the run folder when signoff sets one."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if folder and not os.path.isabs(path):
+        return os.path.join(folder, path)
+    return path
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        name, value = args.run(args)
+    except (ValueError, OSError) as error:
+        print(f"measure {args.command}: {error}", file=sys.stderr)
+        return 1
+    print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

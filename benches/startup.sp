@@ -1,0 +1,71 @@
+Start-up from a discharged averaging capacitor
+.include top/divider.spice
+.include top/trms.spice
+.option klu method=gear reltol=2e-3 trtol=20
+.param fs=256k rms=0.01
+
+* supply ramps up over 1 us, the run starts from power-up
+vdd vdd 0 pwl(0 0 1u {vdd})
+ibias vdd ibias 5u
+
+* clock from the third cycle, 1 kOhm source and 5 ns edges
+vclock clocksource 0 pulse(0 {vdd} {2/fs} 5n 5n {0.5/fs-5n} {1/fs})
+rclock clocksource clk 1k
+
+* 1 kHz sine from a zero crossing, 1 kOhm a side
+vinp inps 0 dc {vdd/2} sin({vdd/2} {rms*0.7071068} 1k 0 0 0)
+vinn inns 0 dc {vdd/2} sin({vdd/2} {-rms*0.7071068} 1k 0 0 0)
+rinp inps inp 1k
+rinn inns inn 1k
+
+* reset for the first eight cycles
+vrst rst 0 pwl(0 {vdd} {8/fs} {vdd} {8/fs+5n} 0)
+
+xdut inp inn avgp avgn clk rst ibias d vdd 0 trms
+cd d 0 100f
+
+* charge meters on the converter's zero-volt probes, 1 V per pC, differential
+fdacp 0 qdac v.xdut.vqdacp 1
+fdacn qdac 0 v.xdut.vqdacn 1
+cqdac qdac 0 1p
+rqdac qdac 0 1e15
+frefp 0 qref v.xdut.vqrefp 1
+frefn qref 0 v.xdut.vqrefn 1
+cqref qref 0 1p
+rqref qref 0 1e15
+
+* averaging capacitor, bond wires and pads
+lbondp avgp padp 2n
+lbondn avgn padn 2n
+cpadp padp 0 1p
+cpadn padn 0 1p
+cavg padp padn 4.1n
+
+* discharged, both pins at mid-supply
+.ic v(padp)={vdd/2} v(padn)={vdd/2} v(avgp)={vdd/2} v(avgn)={vdd/2}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(avgp) v(avgn) v(qdac) v(qref)
+
+* 10 mVrms, 256 cycles
+tran 100n 1m uic
+let q_dac = v(qdac)*1e-12
+let q_ref = v(qref)*1e-12
+let y = v(avgp) - v(avgn)
+let avg_cm_mv = 1e3*(mean(v(avgp)+v(avgn))/2 - v(avgp)[0]/2 - v(avgn)[0]/2)
+print avg_cm_mv
+wrdata startup_10.txt q_dac q_ref y
+
+* 200 mVrms, 256 cycles
+alterparam rms=0.2
+reset
+tran 100n 1m uic
+let q_dac = v(qdac)*1e-12
+let q_ref = v(qref)*1e-12
+let y = v(avgp) - v(avgn)
+wrdata startup_200.txt q_dac q_ref y
+.endc
+.end
