@@ -13,9 +13,12 @@ run: netlists
 test: netlists signoff pytest
 
 signoff:
+	@echo "== signoff/pending"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
+		signoff run $$config; status=$$?; \
+		$(PYTHON) benches/walltime.py $$(basename $$config .toml); \
+		[ $$status -eq 0 ] || exit $$status; \
 	done
 
 pytest:
