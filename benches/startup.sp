@@ -50,8 +50,8 @@ set wr_singlescale
 set wr_vecnames
 save v(avgp) v(avgn) v(qdac) v(qref)
 
-* 10 mVrms, 256 cycles
-tran 100n 1m uic
+* 10 mVrms, 256 cycles after the reset
+tran 100n 1.03125m uic
 let q_dac = v(qdac)*1e-12
 let q_ref = v(qref)*1e-12
 let y = v(avgp) - v(avgn)
@@ -59,10 +59,10 @@ let avg_cm_mv = 1e3*(mean(v(avgp)+v(avgn))/2 - v(avgp)[0]/2 - v(avgn)[0]/2)
 print avg_cm_mv
 wrdata startup_10.txt q_dac q_ref y
 
-* 200 mVrms, 256 cycles
+* 200 mVrms, 256 cycles after the reset
 alterparam rms=0.2
 reset
-tran 100n 1m uic
+tran 100n 1.03125m uic
 let q_dac = v(qdac)*1e-12
 let q_ref = v(qref)*1e-12
 let y = v(avgp) - v(avgn)

@@ -3,7 +3,7 @@
 
 * bias
 xmpd ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* L 2 for mirror accuracy, 5 uA in
+* L 2 for mirror accuracy, 5 uA in, gm/ID 9.7 from the tables
 xmpt tail ibias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * 3x diode, 15 uA tail
 
@@ -15,7 +15,7 @@ xmp2 x1p inn tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.
 * first-stage loads
 xmn3 x1n cm1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn4 x1p cm1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* L 2 for gain
+* L 2 for gain, gm/ID 11 and gm/gds 190 at 7.5 uA
 
 * first-stage common mode
 xrcp x1n cm1 vss sky130_fd_pr__res_high_po w=0.35 l=4200
@@ -28,7 +28,7 @@ xmn6 outn x1p vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 p
 * 2x load at 2x current, no systematic offset
 xmp7 outp cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xmp8 outn cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* 15 uA at cmfb = diode gate
+* 15 uA at cmfb = diode gate, gm/ID 9.7 and gm/gds 500
 
 * Miller compensation
 xccp x1n zp sky130_fd_pr__cap_mim_m3_1 w=28 l=28
@@ -37,7 +37,7 @@ xrzp zp outp vss sky130_fd_pr__res_high_po w=1 l=30
 xccn x1p zn sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xccn2 x1p zn sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xrzn zn outn vss sky130_fd_pr__res_high_po w=1 l=30
-* Cc 5 pF for 2 MHz GBW, Rz near 1/gm2
+* Cc 3.2 pF for 2.2 to 3 MHz crossover, Rz near 1/gm2
 
 * CMFB sense
 xcsp outp cmfb sky130_fd_pr__cap_mim_m3_1 w=20 l=20

@@ -30,7 +30,7 @@ First review
    * - DR2
      - The ideal 1-bit loop alone deviates by more than 0.2 % FS on the square wave and the sharp pulse.
      - high
-     - The loop was chosen from a bit-true sweep (doc/loop_choice.rst): input feed-forward, a1 = 1/6,
+     - The loop was chosen from a bit-true sweep (Loop choice): input feed-forward, a1 = 1/6,
        a2 = 1/2, adder 1:6:6, same-sample multiplicand, no dither. The square still reads +1.34 % FS and
        the sharp pulse -1.09 % FS at 200 mVrms, so the row stays open with its limit.
      - Model row crest_deviation, once the model exists.
@@ -85,7 +85,7 @@ First review
      - The long benches can outrun the CI time.
      - medium
      - make timing runs 16 converter cycles at tt. The first cut took 26 s a cycle, and the device count
-       and solver settings were changed to reach about 3 s (doc/notes/simulation-speed.md). Only the
+       and solver settings were changed to reach about 3 s (note "Converter runs were too slow for 512 cycles"). Only the
        charge meters and the pins are saved.
      - make timing. CI prints the duration of make test.
      - fixed for the transistor benches
@@ -116,7 +116,7 @@ Second review
      - The v1 and v2 adder capacitors leave the comparator node in rectifier mode, so the comparator sees
        most of x. The comparator's input pair is sized for a 3-sigma offset of about 4.7 mV (Pelgrom
        estimate). In the bit-true loop a 7 mV offset of either sign still gives a drive ratio of 0.89.
-     - doc/loop_choice.rst, offset section. No transistor start-up run with offsets exists yet.
+     - Loop choice, section "Comparator offset in rectifier mode". No transistor start-up run with offsets exists yet.
      - fixed in the circuit, transistor run listed
    * - SR2
      - A reset held with 200 mVrms present leaves y near 0.9 V, and a fixed overload threshold might keep
@@ -125,5 +125,5 @@ Second review
      - The DAC is blocked and the hold cleared while rst is asserted, so y does not rise during a reset.
        The bit-true loop started from y = 0.9 V falls to 203 mV within 100 ms with the fixed 0.5 V
        threshold, so the lock-up did not occur there.
-     - doc/loop_choice.rst, recovery section.
+     - Loop choice, section "Recovery from a high output".
      - fixed, the lock-up itself not reproduced

@@ -251,7 +251,7 @@ The late multiplicand and the dither are both worse.
 You should know that no candidate meets 0.2 % FS for the square wave and the sharp pulse at 200 mVrms.
 The square wave reads about 1.3 % FS high because the first integrator holds a residue at each edge,
 and the sharp pulse is dominated by the sampling of its edges
-(see doc/notes/edge_residue.md).
+(see the note "Edge residue in the multiplier").
 These runs also do not settle to 0.02 % FS in 256 ms for those waveforms, as the stability lines show."""
 
 CREST_INTRO = """Crest factor and waveform
