@@ -84,10 +84,11 @@ First review
    * - DR9
      - The long benches can outrun the CI time.
      - medium
-     - make timing runs 16 converter cycles at tt. The first cut took 26 s a cycle, and the device count
-       and solver settings were changed to reach about 3 s (note "Converter runs were too slow for 512 cycles"). Only the
-       charge meters and the pins are saved.
-     - make timing. CI prints the duration of make test.
+     - make timing runs 16 converter cycles at tt. A plain ngspice run of the first cut took 417 s for 16 cycles, and the device
+       count and solver settings were changed (note "Converter runs were too slow for 512 cycles"). make timing
+       then took 44 s for 16 cycles, 2.7 s a cycle including 12 s of set-up, with CI using the other cores.
+       Only the charge meters, the pins and the supply are saved.
+     - make timing. CI prints the wall time of every bench run and of make test.
      - fixed for the transistor benches
    * - DR10
      - Transmission gates conduct least near mid-supply.

@@ -16,7 +16,8 @@ xchfin vgfp vgfn afp afn ch chb vdd vss chopper_wide
 xotaf afp afn bfp bfn vcm ibf p1 p1b p2 p2b vdd vss ota
 xchfout bfp bfn ofp ofn ch chb vdd vss chopper_wide
 
-* charge probes, zero volts
+* charge probes
+* These zero-volt sources only sense the DAC and reference currents for the benches.
 vqdacp dacp avgp 0
 vqdacn dacn avgn 0
 vqrefp avgp refp 0

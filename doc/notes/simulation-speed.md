@@ -10,4 +10,4 @@ About 530 BSIM4 devices needed five Newton iterations at 1,500 time points a cyc
 
 ## Fix
 
-NMOS-only switches where the nodes stay within 0.6 V of ground (virtual grounds, VCMI and the CMFB), single wide switches instead of parallel copies in the filter, and .option klu method=gear reltol=2e-3 trtol=20 with a 100 ns maximum step. A cycle then costs about 3 s at tt.
+NMOS-only switches where the nodes stay within 0.6 V of ground (virtual grounds, VCMI and the CMFB), single wide switches instead of parallel copies in the filter, and .option klu method=gear reltol=2e-3 trtol=20 with a 100 ns maximum step. A cycle then costs about 3 s at tt. make timing measured 44 s for 16 cycles including 12 s of set-up.
