@@ -13,11 +13,16 @@ def main():
 
     # deck written at the start, last log or post output at the end
     print(f"wall time of each bench run in {spec}")
+    missing = 0
     for deck in runs:
         ends = [path.stat().st_mtime for path in deck.parent.iterdir() if path.name != "run.sp"]
-        seconds = max(ends) - deck.stat().st_mtime if ends else float("nan")
+        if not ends:
+            print(f"  {deck.parent.parent.name:12s} {deck.parent.name:8s} no output, no time")
+            missing += 1
+            continue
+        seconds = max(ends) - deck.stat().st_mtime
         print(f"  {deck.parent.parent.name:12s} {deck.parent.name:8s} {seconds:8.0f} s")
-    return 0
+    return 1 if missing else 0
 
 
 if __name__ == "__main__":
