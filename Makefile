@@ -1,16 +1,16 @@
-# True-rms converter: netlists, tables, benches and checks
+# True-rms converter: benches, tables and checks
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: run test signoff pytest netlists tables loop timing clean
+.PHONY: run test signoff pytest tables loop timing crossings clean
 
 # whole converter at tt, 100 mVrms 1 kHz sine
-run: netlists
+run:
 	signoff sim signoff/trms.toml converter --corner tt
 
 # every configuration in signoff/, then the measurement tests
-test: netlists signoff pytest
+test: signoff pytest
 
 signoff:
 	@echo "== signoff/pending"; cat signoff/pending
@@ -24,10 +24,6 @@ signoff:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# unit-capacitor networks of divider_sc and filter_sc
-netlists:
-	$(PYTHON) cells/netgen.py --out cells
-
 # gm/ID and delay tables at the three corners
 tables:
 	$(PYTHON) tables/gmid.py --out tables/data
@@ -38,8 +34,12 @@ loop:
 	$(PYTHON) model/loop_choice.py
 
 # cost of a 16-cycle converter run at tt
-timing: netlists
+timing:
 	$(PYTHON) benches/timing.py
+
+# block benches once at the crossings of the specification's ranges, outside CI
+crossings:
+	$(PYTHON) benches/crossings.py
 
 clean:
 	rm -rf build

@@ -39,7 +39,7 @@ lbondp avgp padp 2n
 lbondn avgn padn 2n
 cpadp padp 0 1p
 cpadn padn 0 1p
-cavg padp padn 4.1n
+cavg padp padn 16.4n
 
 * preset to the expected reading
 .ic v(padp)={vdd/2+rms/2} v(padn)={vdd/2-rms/2} v(avgp)={vdd/2+rms/2} v(avgn)={vdd/2-rms/2}

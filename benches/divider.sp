@@ -1,64 +1,84 @@
-Divider bit density at ratios of +0.5 and -0.5
+Divider bit density at a DC ratio
 .include top/divider.spice
 .option klu method=gear reltol=2e-3 trtol=20
-.param fs=256k y=0.2 ratio=0.5
+.param fs=256k y=0.2 ratio=0.5 start=1
 
 * supply ramps up over 1 us, the run starts from power-up
 vdd vdd 0 pwl(0 0 1u {vdd})
-ibias vdd ibias 5u
-xbias ibias vcm vcmi ib1 ib2 ibf ibc ibova ibovb vdd 0 bias
 
 * clock from the third cycle, 1 kOhm source and 5 ns edges
 vclock clocksource 0 pulse(0 {vdd} {2/fs} 5n 5n {0.5/fs-5n} {1/fs})
 rclock clocksource clk 1k
 xclock clk p1 p1b p1d p1db p2 p2b p2d p2db ch chb vdd 0 clockgen
 
-* y of 200 mV and x of +-0.5*K*y, 1 kOhm a side
+* y of 200 mV and x of ratio*K*y, 1 kOhm a side
 vrefp refps 0 {vdd/2+y/2}
 vrefn refns 0 {vdd/2-y/2}
 rrefp refps refp 1k
 rrefn refns refn 1k
-vposp posps 0 {vdd/2+ratio*5*y/2}
-vposn posns 0 {vdd/2-ratio*5*y/2}
-rposp posps posp 1k
-rposn posns posn 1k
-vnegp negps 0 {vdd/2-ratio*5*y/2}
-vnegn negns 0 {vdd/2+ratio*5*y/2}
-rnegp negps negp 1k
-rnegn negns negn 1k
+vinp inps 0 {vdd/2+ratio*5*y/2}
+vinn inns 0 {vdd/2-ratio*5*y/2}
+rinp inps inp 1k
+rinn inns inn 1k
 
 * reset for the first eight cycles
-vrst rst 0 pwl(0 {vdd} {8/fs} {vdd} {8/fs+5n} 0)
+vrst rstsource 0 pwl(0 {vdd} {8/fs} {vdd} {8/fs+5n} 0)
+rrst rstsource rst 1k
 
-* two dividers on one clock and bias, the second with its own mirror leg
-xpos posp posn refp refn rst dpos dposb g2pa g2pba g2na g2nba p1 p1b p1d p1db p2 p2b p2d p2db
-+ ch chb vcm vcmi ib1 ib2 ibc ibova ibovb vdd 0 divider
-xneg negp negn refp refn rst dneg dnegb g2pc g2pbc g2nc g2nbc p1 p1b p1d p1db p2 p2b p2d p2db
-+ ch chb vcm vcmi ibf ibf2 ibc2 ibova2 ibovb2 vdd 0 divider
-ibf2 ibf2 0 5u
-ibc2 ibc2 0 5u
-ibova2 ibova2 0 1u
-ibovb2 ibovb2 0 1u
-cdpos dpos 0 100f
-cdneg dneg 0 100f
+* bias and references as in the converter
+vsupply vdd vdddut 0
+ibias vdd ibias 5u
+xbias ibias ib1 ib2 ibf ibc1 ibc2 ibova ibovb ibref vdd 0 bias
+xvref ibref vcm vcmi vdd 0 vref
+rbf ibf vdd 100k
+xdut inp inn refp refn rst d1 d2 t1p t1pb t1n t1nb t2p t2pb t2n t2nb p1 p1b p1d p1db p2 p2b p2d p2db
++ ch chb vcm vcmi ib1 ib2 ibc1 ibc2 ibova ibovb vdddut 0 divider
 
-* integrators start at the rails, reset must clear them
-.ic v(xpos.o1p)={vdd} v(xpos.o1n)=0 v(xpos.o2p)=0 v(xpos.o2n)={vdd}
-.ic v(xneg.o1p)=0 v(xneg.o1n)={vdd} v(xneg.o2p)={vdd} v(xneg.o2n)=0
+* loads, the multiplying DAC's switch gates
+ct1p t1p 0 300f
+ct1pb t1pb 0 300f
+ct1n t1n 0 300f
+ct1nb t1nb 0 300f
+ct2p t2p 0 300f
+ct2pb t2pb 0 300f
+ct2n t2n 0 300f
+ct2nb t2nb 0 300f
+cd1 d1 0 20f
+cd2 d2 0 20f
+
+* integrators start at the rails, start=1 or 0 picks which, and reset must clear them
+.ic v(xdut.o1p)={vdd*start} v(xdut.o1n)={vdd*(1-start)} v(xdut.o2p)={vdd*(1-start)} v(xdut.o2n)={vdd*start}
 
 .control
 set num_threads=1
-save v(dpos) v(dneg) v(vdd)
-* 512 cycles counted from the first decision after reset
-tran 100n 2.04m uic
-meas tran dpos_mean avg v(dpos) from=33.203125u to=2.033203125m
-meas tran dneg_mean avg v(dneg) from=33.203125u to=2.033203125m
+save v(d1) v(d2) v(vdd) i(vsupply)
+let period = 1/256e3
+let count = 512
+let stop = (count + 9.5)*period
+tran 100n $&stop 0 100n uic
+
+* cycles counted from the first decision after reset, d1 at the end of p1 and d2 at the end of p2
+let from1 = 8.5*period + 100n
+let to1 = from1 + count*period
+let from2 = 9*period + 100n
+let to2 = from2 + count*period
+let mean1 = -1
+let mean2 = -1
+meas tran mean1 avg v(d1) from=$&from1 to=$&to1
+meas tran mean2 avg v(d2) from=$&from2 to=$&to2
 let vsupply = v(vdd)[length(v(vdd))-1]
-let density_pos = 2*dpos_mean/vsupply - 1
-let density_neg = 2*dneg_mean/vsupply - 1
-let error_pos = abs(density_pos - 0.5)
-let error_neg = abs(density_neg + 0.5)
-let density_error = (error_pos + error_neg + abs(error_pos - error_neg))/2
-print density_pos density_neg density_error
+let density = (mean1 + mean2)/vsupply - 1
+let density_d1 = 2*mean1/vsupply - 1
+let density_d2 = 2*mean2/vsupply - 1
+
+* supply current of the divider over the window
+let idd = 0
+meas tran idd avg i(vsupply) from=$&from1 to=$&to1
+let divider_idd_ua = 1e6*idd
+
+echo "density = $&density"
+echo "density_d1 = $&density_d1"
+echo "density_d2 = $&density_d2"
+echo "divider_idd_ua = $&divider_idd_ua"
 .endc
 .end

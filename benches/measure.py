@@ -161,6 +161,31 @@ def settle_command(args):
     return "settle_pct", max(errors)
 
 
+def printed_figure(path, name):
+    """The last value printed as 'name = number' in a run log."""
+    if not os.path.isfile(path):
+        raise ValueError(f"missing file {path}")
+    value = None
+    with open(path, errors="replace") as handle:
+        for line in handle:
+            words = line.split("=")
+            if len(words) == 2 and words[0].strip() == name:
+                try:
+                    value = float(words[1])
+                except ValueError:
+                    raise ValueError(f"{name} in {path} is not a number: {words[1].strip()}") from None
+    if value is None or not math.isfinite(value):
+        raise ValueError(f"no finite {name} printed in {path}")
+    return value
+
+
+def density_command(args):
+    if len(args.file) != len(args.ideal):
+        raise ValueError(f"{len(args.file)} logs for {len(args.ideal)} ideal densities")
+    errors = [abs(printed_figure(run_file(path), "density") - ideal) for path, ideal in zip(args.file, args.ideal)]
+    return "density_error", max(errors)
+
+
 def margin_command(args):
     margins = []
     for path in args.file:
@@ -204,6 +229,11 @@ def parser():
     settle.add_argument("--t-end", type=float, required=True)
     settle.add_argument("--t-final", type=float, required=True)
     settle.set_defaults(run=settle_command)
+
+    density = commands.add_parser("density", help="worst bit-density error of split divider runs")
+    density.add_argument("file", nargs="+", help="run logs that print density = number")
+    density.add_argument("--ideal", type=float, nargs="+", required=True)
+    density.set_defaults(run=density_command)
 
     margin = commands.add_parser("margin", help="phase margin of an ac loop gain")
     margin.add_argument("file", nargs="+")

@@ -5,9 +5,11 @@ Filter OTA, loop gain in both phases and step settling
 * supply and bias
 vdd vdd 0 {vdd}
 ibias vdd ibias 5u
-xbias ibias vcm vcmi ib1 ib2 ibf ibc ibova ibovb vdd 0 bias
+xbias ibias ib1 ib2 ibf ibc ibc2 ibova ibovb ibref vdd 0 bias
+xvref ibref vcm vcmi vdd 0 vref
 rb1 ib1 vdd 100k
 rbc ibc vdd 100k
+rbc2 ibc2 vdd 100k
 rba ibova vdd 100k
 rbb ibovb vdd 100k
 rb2 ib2 vdd 100k
@@ -28,7 +30,7 @@ vs2 p2s p2x pwl(0 0 {late} 0 {late+edge} {vdd*stretch})
 vs2d p2ds p2dx pwl(0 0 {late+delay} 0 {late+delay+edge} {vdd*stretch})
 vs2b p2bs p2bx pwl(0 0 {late} 0 {late+edge} {-vdd*stretch})
 vs2db p2dbs p2dbx pwl(0 0 {late+delay} 0 {late+delay+edge} {-vdd*stretch})
-* chopper held, since it swaps in the hold phase and the step is taken in the integrating phase
+* chopper held, the step is taken within one chopping half-period
 vch chs 0 {vdd}
 vchb chbs 0 0
 rp1 p1s p1 100
@@ -46,9 +48,9 @@ rchb chbs chb 100
 vxp xp 0 pwl(0 {vdd/2} {warm/fs} {vdd/2} {warm/fs+edge} {vdd/2+x/2})
 vxn xn 0 pwl(0 {vdd/2} {warm/fs} {vdd/2} {warm/fs+edge} {vdd/2-x/2})
 
-* multiplying DAC, 100 units a side
-xcmp mp mrp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcmn mn mrn sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* multiplying DAC copies, 119 units a side each
+xcmp mp mrp sky130_fd_pr__cap_mim_m3_1 w=50 l=59.5
+xcmn mn mrn sky130_fd_pr__cap_mim_m3_1 w=50 l=59.5
 xs1 mp xp p1d p1db vdd 0 tgate_wide
 xs2 mp vcm p2d p2db vdd 0 tgate_wide
 xs3 mrp vcmi p1 0 nswitch_wide
@@ -57,8 +59,18 @@ xs5 mn xn p1d p1db vdd 0 tgate_wide
 xs6 mn vcm p2d p2db vdd 0 tgate_wide
 xs7 mrn vcmi p1 0 nswitch_wide
 xs8 mrn vgn p2 0 nswitch_wide
+xcmbp mbp mbrp sky130_fd_pr__cap_mim_m3_1 w=50 l=59.5
+xcmbn mbn mbrn sky130_fd_pr__cap_mim_m3_1 w=50 l=59.5
+xsb1 mbp xp p2d p2db vdd 0 tgate_wide
+xsb2 mbp vcm p1d p1db vdd 0 tgate_wide
+xsb3 mbrp vcmi p2 0 nswitch_wide
+xsb4 mbrp vgp p1 0 nswitch_wide
+xsb5 mbn xn p2d p2db vdd 0 tgate_wide
+xsb6 mbn vcm p1d p1db vdd 0 tgate_wide
+xsb7 mbrn vcmi p2 0 nswitch_wide
+xsb8 mbrn vgn p1 0 nswitch_wide
 
-* IDCT capacitors, to the averaging pins in p1, doubled switches in the OTA loop
+* IDCT set A, in the OTA loop in p2 and on the averaging pins in p1
 xcia1 iar ial sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcia2 iar ial sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcia3 iar ial sky130_fd_pr__cap_mim_m3_1 w=25 l=25
@@ -72,21 +84,35 @@ xcib4 ibr ibl sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcib5 ibr ibl sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcib6 ibr ibl sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xs9 ial vgp p2 0 nswitch_wide
-xs9b ial vgp p2 0 nswitch_wide
 xs10 iar on p2d p2db vdd 0 tgate_wide
-xs10b iar on p2d p2db vdd 0 tgate_wide
 xs11 ial vcmi p1 0 nswitch_wide
 xs12 iar avgp p1d p1db vdd 0 tgate_wide
 xs13 ibl vgn p2 0 nswitch_wide
-xs13b ibl vgn p2 0 nswitch_wide
 xs14 ibr op p2d p2db vdd 0 tgate_wide
-xs14b ibr op p2d p2db vdd 0 tgate_wide
 xs15 ibl vcmi p1 0 nswitch_wide
 xs16 ibr avgn p1d p1db vdd 0 tgate_wide
 
-* hold capacitors, 10 units a side
-xchp on vgp sky130_fd_pr__cap_mim_m3_1 w=10 l=25
-xchn op vgn sky130_fd_pr__cap_mim_m3_1 w=10 l=25
+* IDCT set B, in the OTA loop in p1 and on the averaging pins in p2
+xciba1 ibar ibal sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xciba2 ibar ibal sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xciba3 ibar ibal sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xciba4 ibar ibal sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xciba5 ibar ibal sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xciba6 ibar ibal sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcibb1 ibbr ibbl sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcibb2 ibbr ibbl sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcibb3 ibbr ibbl sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcibb4 ibbr ibbl sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcibb5 ibbr ibbl sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcibb6 ibbr ibbl sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xsb9 ibal vgp p1 0 nswitch_wide
+xsb10 ibar on p1d p1db vdd 0 tgate_wide
+xsb11 ibal vcmi p2 0 nswitch_wide
+xsb12 ibar avgp p2d p2db vdd 0 tgate_wide
+xsb13 ibbl vgn p1 0 nswitch_wide
+xsb14 ibbr op p1d p1db vdd 0 tgate_wide
+xsb15 ibbl vcmi p2 0 nswitch_wide
+xsb16 ibbr avgn p2d p2db vdd 0 tgate_wide
 
 * chopped OTA, loop broken at its input for the loop gain
 vinjp vgpa vgp dc 0 ac 0.5
@@ -104,7 +130,7 @@ lbondp avgp padp 2n
 lbondn avgn padn 2n
 cpadp padp 0 1p
 cpadn padn 0 1p
-cavg padp padn 4.1n
+cavg padp padn 16.4n
 vpreset presetp presetn {y}
 rpresetp presetp padp 1g
 rpresetn presetn padn 1g
@@ -123,18 +149,22 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* loop gain while integrating, then while holding
+* loop gain with copy A transferring, then copy B
 op
 ac dec 20 10 1g
 let t = -(v(vgp)-v(vgn))/(v(vgpa)-v(vgna))
-wrdata loop_integrate.txt t
+wrdata loop_a.txt t
+let t_low_a_db = db(t[0])
+print t_low_a_db
 alterparam first=1
 alterparam second=0
 reset
 op
 ac dec 20 10 1g
 let t = -(v(vgp)-v(vgn))/(v(vgpa)-v(vgna))
-wrdata loop_hold.txt t
+wrdata loop_b.txt t
+let t_low_b_db = db(t[0])
+print t_low_b_db
 
 * full-scale step with the real clock, against the same step with its phase held 20 us
 alterparam first=0

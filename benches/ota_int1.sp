@@ -5,9 +5,11 @@ First-integrator OTA, loop gain in both phases and step settling
 * supply and bias
 vdd vdd 0 {vdd}
 ibias vdd ibias 5u
-xbias ibias vcm vcmi ib1 ib2 ibf ibc ibova ibovb vdd 0 bias
+xbias ibias ib1 ib2 ibf ibc ibc2 ibova ibovb ibref vdd 0 bias
+xvref ibref vcm vcmi vdd 0 vref
 rbf ibf vdd 100k
 rbc ibc vdd 100k
+rbc2 ibc2 vdd 100k
 rba ibova vdd 100k
 rbb ibovb vdd 100k
 rb2 ib2 vdd 100k
@@ -28,7 +30,7 @@ vs2 p2s p2x pwl(0 0 {late} 0 {late+edge} {vdd*stretch})
 vs2d p2ds p2dx pwl(0 0 {late+delay} 0 {late+delay+edge} {vdd*stretch})
 vs2b p2bs p2bx pwl(0 0 {late} 0 {late+edge} {-vdd*stretch})
 vs2db p2dbs p2dbx pwl(0 0 {late+delay} 0 {late+delay+edge} {-vdd*stretch})
-* chopper held, since it swaps in the hold phase and the step is taken in the integrating phase
+* chopper held, the step is taken within one chopping half-period
 vch chs 0 {vdd}
 vchb chbs 0 0
 rp1 p1s p1 100
@@ -48,7 +50,7 @@ vxn xn 0 pwl(0 {vdd/2} {warm/fs} {vdd/2} {warm/fs+edge} {vdd/2+x/2})
 vyp yp 0 pwl(0 {vdd/2} {warm/fs} {vdd/2} {warm/fs+edge} {vdd/2+y/2})
 vyn yn 0 pwl(0 {vdd/2} {warm/fs} {vdd/2} {warm/fs+edge} {vdd/2-y/2})
 
-* input branches, 4 and 20 units a side
+* copy A input branches, 4 and 20 units a side, sample in p1 and transfer in p2
 xcsp sp srp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcsn sn srn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcrp rp rrp sky130_fd_pr__cap_mim_m3_1 w=10 l=50
@@ -70,9 +72,31 @@ xs14 rn vcm p2d p2db vdd 0 tgate
 xs15 rrn vcmi p1 0 nswitch
 xs16 rrn vgn p2 0 nswitch
 
-* integrating capacitors, 24 units a side
-xcip on vgp sky130_fd_pr__cap_mim_m3_1 w=10 l=60
-xcin op vgn sky130_fd_pr__cap_mim_m3_1 w=10 l=60
+* copy B input branches, sample in p2 and transfer in p1
+xcsbp sbp sbrp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcsbn sbn sbrn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcrbp rbp rbrp sky130_fd_pr__cap_mim_m3_1 w=10 l=50
+xcrbn rbn rbrn sky130_fd_pr__cap_mim_m3_1 w=10 l=50
+xsb1 sbp xn p2d p2db vdd 0 tgate
+xsb2 sbp vcm p1d p1db vdd 0 tgate
+xsb3 sbrp vcmi p2 0 nswitch
+xsb4 sbrp vgp p1 0 nswitch
+xsb5 sbn xp p2d p2db vdd 0 tgate
+xsb6 sbn vcm p1d p1db vdd 0 tgate
+xsb7 sbrn vcmi p2 0 nswitch
+xsb8 sbrn vgn p1 0 nswitch
+xsb9 rbp yp p2d p2db vdd 0 tgate
+xsb10 rbp vcm p1d p1db vdd 0 tgate
+xsb11 rbrp vcmi p2 0 nswitch
+xsb12 rbrp vgp p1 0 nswitch
+xsb13 rbn yn p2d p2db vdd 0 tgate
+xsb14 rbn vcm p1d p1db vdd 0 tgate
+xsb15 rbrn vcmi p2 0 nswitch
+xsb16 rbrn vgn p1 0 nswitch
+
+* integrating capacitors, 30 units a side
+xcip on vgp sky130_fd_pr__cap_mim_m3_1 w=10 l=75
+xcin op vgn sky130_fd_pr__cap_mim_m3_1 w=10 l=75
 
 * chopped OTA, loop broken at its input for the loop gain
 vinjp vgpa vgp dc 0 ac 0.5
@@ -81,17 +105,25 @@ xchin vgpa vgna ap an ch chb vdd 0 chopper
 xota ap an bp bn vcm ib1 p1 p1b p2 p2b vdd 0 ota
 xchout bp bn op on ch chb vdd 0 chopper
 
-* next stage in p1, int2 input and adder, 10 units a side
-xlp lp lrp sky130_fd_pr__cap_mim_m3_1 w=10 l=25
-xln ln lrn sky130_fd_pr__cap_mim_m3_1 w=10 l=25
+* next stage, int2 input and adder of the copy that samples, 15 units a side each phase
+xlp lp lrp sky130_fd_pr__cap_mim_m3_1 w=10 l=37.5
+xln ln lrn sky130_fd_pr__cap_mim_m3_1 w=10 l=37.5
 xs17 lp op p1d p1db vdd 0 tgate
 xs18 lp vcm p2d p2db vdd 0 tgate
 xs19 lrp vcmi p1 0 nswitch
 xs20 ln on p1d p1db vdd 0 tgate
 xs21 ln vcm p2d p2db vdd 0 tgate
 xs22 lrn vcmi p1 0 nswitch
-cwop op 0 10f
-cwon on 0 10f
+xlbp lbp lbrp sky130_fd_pr__cap_mim_m3_1 w=10 l=37.5
+xlbn lbn lbrn sky130_fd_pr__cap_mim_m3_1 w=10 l=37.5
+xs23 lbp op p2d p2db vdd 0 tgate
+xs24 lbp vcm p1d p1db vdd 0 tgate
+xs25 lbrp vcmi p2 0 nswitch
+xs26 lbn on p2d p2db vdd 0 tgate
+xs27 lbn vcm p1d p1db vdd 0 tgate
+xs28 lbrn vcmi p2 0 nswitch
+cwop op 0 20f
+cwon on 0 20f
 
 * operating point only: virtual grounds and CMFB held through 1 TOhm, open above 10 Hz
 eservp servop 0 value={v(vcmi) - (v(op)-v(on))}
@@ -106,18 +138,22 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* loop gain while integrating, then while holding
+* loop gain with copy A transferring, then copy B
 op
 ac dec 20 10 1g
 let t = -(v(vgp)-v(vgn))/(v(vgpa)-v(vgna))
-wrdata loop_integrate.txt t
+wrdata loop_a.txt t
+let t_low_a_db = db(t[0])
+print t_low_a_db
 alterparam first=1
 alterparam second=0
 reset
 op
 ac dec 20 10 1g
 let t = -(v(vgp)-v(vgn))/(v(vgpa)-v(vgna))
-wrdata loop_hold.txt t
+wrdata loop_b.txt t
+let t_low_b_db = db(t[0])
+print t_low_b_db
 
 * full-scale step with the real clock, against the same step with its phase held 20 us
 alterparam first=0

@@ -1,13 +1,15 @@
 Second-integrator OTA, loop gain in both phases and step settling
 .option method=gear reltol=1e-4 gmin=1e-15
-.param fs=256k gap=30n delay=15n edge=2n first=0 second=1 stretch=0 warm=10 v1=0.4
+.param fs=256k gap=30n delay=15n edge=2n first=0 second=1 stretch=0 warm=10 v1=0.55
 
 * supply and bias
 vdd vdd 0 {vdd}
 ibias vdd ibias 5u
-xbias ibias vcm vcmi ib1 ib2 ibf ibc ibova ibovb vdd 0 bias
+xbias ibias ib1 ib2 ibf ibc ibc2 ibova ibovb ibref vdd 0 bias
+xvref ibref vcm vcmi vdd 0 vref
 rbf ibf vdd 100k
 rbc ibc vdd 100k
+rbc2 ibc2 vdd 100k
 rba ibova vdd 100k
 rbb ibovb vdd 100k
 rb1 ib1 vdd 100k
@@ -41,9 +43,9 @@ rp2db p2dbs p2db 100
 vsp sp 0 pwl(0 {vdd/2} {warm/fs} {vdd/2} {warm/fs+edge} {vdd/2-v1/2})
 vsn sn 0 pwl(0 {vdd/2} {warm/fs} {vdd/2} {warm/fs+edge} {vdd/2+v1/2})
 
-* input branch, 4 units a side
-xcsp cp crp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcsn cn crn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* copy A input branch, 5 units a side, samples in p1
+xcsp cp crp sky130_fd_pr__cap_mim_m3_1 w=10 l=12.5
+xcsn cn crn sky130_fd_pr__cap_mim_m3_1 w=10 l=12.5
 xs1 cp sp p1d p1db vdd 0 tgate
 xs2 cp vcm p2d p2db vdd 0 tgate
 xs3 crp vcmi p1 0 nswitch
@@ -53,26 +55,42 @@ xs6 cn vcm p2d p2db vdd 0 tgate
 xs7 crn vcmi p1 0 nswitch
 xs8 crn vgn p2 0 nswitch
 
-* integrating capacitors, 8 units a side
-xcip on vgp sky130_fd_pr__cap_mim_m3_1 w=10 l=20
-xcin op vgn sky130_fd_pr__cap_mim_m3_1 w=10 l=20
+* copy B input branch, samples in p2
+xcsbp cbp cbrp sky130_fd_pr__cap_mim_m3_1 w=10 l=12.5
+xcsbn cbn cbrn sky130_fd_pr__cap_mim_m3_1 w=10 l=12.5
+xsb1 cbp sp p2d p2db vdd 0 tgate
+xsb2 cbp vcm p1d p1db vdd 0 tgate
+xsb3 cbrp vcmi p2 0 nswitch
+xsb4 cbrp vgp p1 0 nswitch
+xsb5 cbn sn p2d p2db vdd 0 tgate
+xsb6 cbn vcm p1d p1db vdd 0 tgate
+xsb7 cbrn vcmi p2 0 nswitch
+xsb8 cbrn vgn p1 0 nswitch
+
+* integrating capacitors, 16 units a side
+xcip on vgp sky130_fd_pr__cap_mim_m3_1 w=10 l=40
+xcin op vgn sky130_fd_pr__cap_mim_m3_1 w=10 l=40
 
 * OTA, loop broken at its input for the loop gain
 vinjp vgpa vgp dc 0 ac 0.5
 vinjn vgna vgn dc 0 ac -0.5
 xota vgpa vgna op on vcm ib2 p1 p1b p2 p2b vdd 0 ota
 
-* adder in p1, 6 units, and overload detectors in p2, 8 units a side
-xlp lp vcm sky130_fd_pr__cap_mim_m3_1 w=10 l=15
-xln ln vcm sky130_fd_pr__cap_mim_m3_1 w=10 l=15
+* adder A in p1 and adder B in p2, 24 units in series with 24, overload detectors in p2, 8 units a side
+xlp lp vcm sky130_fd_pr__cap_mim_m3_1 w=10 l=30
+xln ln vcm sky130_fd_pr__cap_mim_m3_1 w=10 l=30
 xs9 lp op p1d p1db vdd 0 tgate
 xs10 ln on p1d p1db vdd 0 tgate
+xlbp lbp vcm sky130_fd_pr__cap_mim_m3_1 w=10 l=30
+xlbn lbn vcm sky130_fd_pr__cap_mim_m3_1 w=10 l=30
+xs13 lbp op p2d p2db vdd 0 tgate
+xs14 lbn on p2d p2db vdd 0 tgate
 xop ovp vcm sky130_fd_pr__cap_mim_m3_1 w=10 l=20
 xon ovn vcm sky130_fd_pr__cap_mim_m3_1 w=10 l=20
 xs11 ovp op p2d p2db vdd 0 tgate
 xs12 ovn on p2d p2db vdd 0 tgate
-cwop op 0 10f
-cwon on 0 10f
+cwop op 0 20f
+cwon on 0 20f
 
 * operating point only: virtual grounds and CMFB held through 1 TOhm, open above 10 Hz
 eservp servop 0 value={v(vcmi) - (v(op)-v(on))}
@@ -87,18 +105,22 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* loop gain while integrating, then while holding
+* loop gain with copy A transferring, then copy B
 op
 ac dec 20 10 1g
 let t = -(v(vgp)-v(vgn))/(v(vgpa)-v(vgna))
-wrdata loop_integrate.txt t
+wrdata loop_a.txt t
+let t_low_a_db = db(t[0])
+print t_low_a_db
 alterparam first=1
 alterparam second=0
 reset
 op
 ac dec 20 10 1g
 let t = -(v(vgp)-v(vgn))/(v(vgpa)-v(vgna))
-wrdata loop_hold.txt t
+wrdata loop_b.txt t
+let t_low_b_db = db(t[0])
+print t_low_b_db
 
 * full-scale step with the real clock, against the same step with its phase held 20 us
 alterparam first=0

@@ -39,7 +39,7 @@ lbondp avgp padp 2n
 lbondn avgn padn 2n
 cpadp padp 0 1p
 cpadn padn 0 1p
-cavg padp padn 4.1n
+cavg padp padn 16.4n
 
 * discharged, both pins at mid-supply
 .ic v(padp)={vdd/2} v(padn)={vdd/2} v(avgp)={vdd/2} v(avgn)={vdd/2}
@@ -50,22 +50,13 @@ set wr_singlescale
 set wr_vecnames
 save v(avgp) v(avgn) v(qdac) v(qref)
 
-* 10 mVrms, 256 cycles after the reset
+* 256 cycles after the reset
 tran 100n 1.03125m uic
 let q_dac = v(qdac)*1e-12
 let q_ref = v(qref)*1e-12
 let y = v(avgp) - v(avgn)
 let avg_cm_mv = 1e3*(mean(v(avgp)+v(avgn))/2 - v(avgp)[0]/2 - v(avgn)[0]/2)
 print avg_cm_mv
-wrdata startup_10.txt q_dac q_ref y
-
-* 200 mVrms, 256 cycles after the reset
-alterparam rms=0.2
-reset
-tran 100n 1.03125m uic
-let q_dac = v(qdac)*1e-12
-let q_ref = v(qref)*1e-12
-let y = v(avgp) - v(avgn)
-wrdata startup_200.txt q_dac q_ref y
+wrdata startup.txt q_dac q_ref y
 .endc
 .end

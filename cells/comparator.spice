@@ -1,25 +1,24 @@
 * Comparator
 .subckt comparator inp inn clk d db ibias vdd vss
 
-* bias, 5 uA in
-xmb1 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmb2 nb ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* bias, 2 uA in
+xmb1 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmb2 nb ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmb3 nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* L 2 mirror
 
-* first stage, 10 uA tail
+* first stage, 4 uA tail
 xmt1 tail nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmt2 tail nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm1 mir inp tail vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm2 first inn tail vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* W*L 10 for 4.7 mV offset at 3 sigma, gm/ID 19 at 5 uA
-xm3 mir mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4 first mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* mirror load, gain about 60
+* W*L 12, 1.4 mV sigma of the pair by Pelgrom, 4.8 mV at 3 sigma with the loads
+xm1 mir inp tail vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm2 first inn tail vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* L 4 at gm/ID 10 keeps the load's share of the offset near 0.7 mV sigma
+xm3 mir mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm4 first mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* second stage, 5 uA sink
-xm5 second first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* second stage, 2 uA sink
 * matches xm4, trips at the balanced first stage
+xm5 second first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm6 second nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsq second level vdd vss inv
 
@@ -35,6 +34,14 @@ xts1 masterb slave clk clkb vdd vss tgate
 xis1 slave slaveb vdd vss inv
 xis2 slaveb slavef vdd vss inv
 xts2 slavef slave clkb clk vdd vss tgate
+
+* latch node loads
+* 20 fF on each latch node keeps the state through a coarse time step at the clock edge,
+* where the latch otherwise settled at its metastable point in the converter runs.
+cwm master vss 20f
+cwmb masterb vss 20f
+cws slave vss 20f
+cwsb slaveb vss 20f
 
 * outputs
 xo1 slaveb db vdd vss inv

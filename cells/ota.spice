@@ -44,17 +44,28 @@ xcsp outp cmfb sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcsn outn cmfb sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * 0.85 pF each against 0.9 pF of load gates
 
-* CMFB refresh
-xcrp rpo rpi sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcrn rno rni sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-* 0.42 pF, a fifth of the error each cycle
-xs1 rpo vcm p1 vss nswitch
-xs2 rpi ibias p1 vss nswitch
-xs3 rno vcm p1 vss nswitch
-xs4 rni ibias p1 vss nswitch
-xs5 rpo outp p2 vss nswitch
-xs6 rpi cmfb p2 vss nswitch
-xs7 rno outn p2 vss nswitch
-xs8 rni cmfb p2 vss nswitch
+* CMFB refresh, two sets
+* Set A refreshes in p1 and set B in p2, so each phase sees one set on the outputs.
+xcrpa rpao rpai sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcrna rnao rnai sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcrpb rpbo rpbi sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcrnb rnbo rnbi sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* 0.42 pF each, a fifth of the error each phase
+xs1 rpao vcm p1 vss nswitch
+xs2 rpai ibias p1 vss nswitch
+xs3 rnao vcm p1 vss nswitch
+xs4 rnai ibias p1 vss nswitch
+xs5 rpao outp p2 vss nswitch
+xs6 rpai cmfb p2 vss nswitch
+xs7 rnao outn p2 vss nswitch
+xs8 rnai cmfb p2 vss nswitch
+xs9 rpbo vcm p2 vss nswitch
+xs10 rpbi ibias p2 vss nswitch
+xs11 rnbo vcm p2 vss nswitch
+xs12 rnbi ibias p2 vss nswitch
+xs13 rpbo outp p1 vss nswitch
+xs14 rpbi cmfb p1 vss nswitch
+xs15 rnbo outn p1 vss nswitch
+xs16 rnbi cmfb p1 vss nswitch
 * NMOS alone, nodes below 1 V
 .ends

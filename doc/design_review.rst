@@ -2,6 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any design work, and a second review of the plan followed later.
+The change to a double-sampled loop was reviewed twice more: once before it was planned in detail
+(DR11 to DR15), and once against the changed plan and its transistor build plan (DR16 to DR23).
 Each row gives the failing case, its severity, the fix or the reason for none, the test or run that covers it,
 and its state in this cut. Figures name their source: the bit-true loop (model/loop.py),
 or a schematic run of the benches named in signoff/trms.toml.
@@ -128,3 +130,117 @@ Second review
        threshold, so the lock-up did not occur there.
      - Loop choice, section "Recovery from a high output".
      - fixed, the lock-up itself not reproduced
+
+Review of the change to double sampling
+---------------------------------------
+
+The first cut's single-sampled loop read the coherent 1 kHz square about seven times over the crest limit,
+so the divider and the multiplying DAC became double-sampled. The reviewer of DR11 to DR15 had the
+specification and the changed plan and a bit-true loop of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 28 20 15
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - DR11
+     - A/B mismatch locks a coherent 1 kHz square to the copy alternation: with the kit's mismatch per copy
+       the square read up to +0.42 % FS in the review's check.
+     - high
+     - A binary dither of Cd = 4 Cu in each adder, sampling +y or -y by a 15-stage LFSR (x^15 + x^14 + 1,
+       stage 15 for copy A, stage 14 for copy B), seeded by rst; adder rescaled to 3:15:24 against it.
+     - Loop choice: 20 mismatch draws of the coherent square and pulses, 8 phases, 1.024 s. Worst
+       +0.135 % FS (bit-true loop). Bench prbs checks the register from rst at every corner.
+     - fixed in the loop and the circuit; the model's crest row waits for the model
+   * - DR12
+     - The gain's mismatch share with 0.56 % a unit breaks the 0.5 % row.
+     - checked
+     - None. With the kit's 0.094 % a unit the 3-sigma share is about 0.07 %.
+     - The model's gain_error with 8 samples and the spread over 20 seeds.
+     - open, the model is not built
+   * - DR13
+     - C_avg of 4.1 nF gives a 10 Hz corner, since the DAC charge falls as 1/y.
+     - medium
+     - C_avg = 16.4 nF in every bench.
+     - Loop choice, 5 % step at 100 mVrms: 5.35 Hz against 5.27 Hz from the formula (bit-true loop).
+     - fixed
+   * - DR14
+     - Double sampling doubles the switching events, and the long runs outgrow 75 minutes.
+     - high
+     - make timing runs 16 cycles first. The startup and divider benches run their two cases side by side
+       through benches/parallel.py, and only the charge meters and pins are saved.
+     - CI prints the wall time of every bench run and their sum (benches/walltime.py).
+     - fixed, wall times in the README
+   * - DR15
+     - A 3 % parasitic share on the y side spreads the gain by 0.19 % over the MIM corners.
+     - low
+     - C_par/cL under 1.6 %. The two off gates of each reference plate load it with 1.0 fF (.ac at tt)
+       and the strap is taken as 5 fF, so about 6 fF or 0.6 % of cL.
+     - The drawn core's cL_eff row.
+     - estimate in divider_sc, drawn core not built
+   * - DR16
+     - The matched ideal loop with a 1 Cu dither reads the coherent 1 kHz square -0.37 to +0.68 % FS over
+       12 phases at 200 mVrms.
+     - high
+     - Cd of 4 Cu with the adder raised to 3:15:24, from the bit-true sweep (DR11).
+     - Loop choice, sweep table: Cd 1.5 Cu reads +0.29 % FS, Cd 4 Cu +0.12 % FS matched.
+     - fixed in the loop; 4 phases a case in the grid, not 12
+   * - DR17
+     - The dither capacitors take Cd*y from the averaging pins every half cycle, whatever the bit, and that
+       charge never reaches int1, so the reading falls by sqrt(20/(20 + Cd)).
+     - high
+     - Cd counted in cL_eff: 20 reference units plus 4 (1 - 4/48) of the dither, so cM is 119 units a copy.
+     - Bench converter, row reading at every corner. The drawn core's cL_eff row must take all the charge.
+     - fixed in filter_sc
+   * - DR18
+     - With the dither, v2 reaches 0.61 V at the pulse, so a threshold at the swing limit enters rectifier
+       mode at full scale.
+     - medium
+     - int2 rescaled to 5 over 16 Cu, which keeps v2 under 0.48 V on the grid, and the threshold fixed at
+       7/4 of VCM less VCMI (0.69 V at tt, 0.62 V at 1.62 V).
+     - Loop choice: rectifier share 0 on every crest case at 200 mVrms (bit-true loop).
+     - fixed in the loop and the circuit
+   * - DR19
+     - cM in whole units leaves up to 0.25 % in y, the whole systematic gain budget.
+     - medium
+     - 119 units against 118.9 from cL_eff leaves +0.05 %. A fractional trim waits for the extracted
+       cL_eff.
+     - The drawn core's cL_eff row and gain_error.
+     - open, drawn core not built
+   * - DR20
+     - The pin-side plate parasitic of an IDCT set raises the filter gain by Cpb/(2 CI), +0.6 % with the
+       bottom plate to the pin.
+     - medium
+     - The top plate faces the pin, and 20 fF of wire estimate sits on that node in filter_sc.
+     - Bench converter, row reading.
+     - fixed in filter_sc
+   * - DR21
+     - The long runs need 260 to 545 CPU minutes, too much for 75 minutes on 8 cores.
+     - high
+     - As DR14. The startup deck keeps the 256 cycles that its row names.
+     - CI wall times in the README.
+     - see DR14
+   * - DR22
+     - An IDCT set left at 0 takes 0.39 pC from the node and reads 0.38 % low in the agreement run.
+     - low
+     - 16 cycles of pre-roll before the 512-cycle window fill both sets.
+     - Bench converter.
+     - fixed
+   * - DR23
+     - Counting the 8 rst cycles costs 0.0078 of the 0.01 density limit.
+     - low
+     - The window starts at the first decision after rst falls.
+     - Bench divider.
+     - fixed
+
+Checked and found sound in the same review: start-up from y = 0 with a 0.6 V threshold and a 32-cycle hold
+(drive ratio 0.96 at 10 mVrms and 0.98 at 200 mVrms), the averaging corner, the NTF's stability, delay matching
+of the multiplicand, the comparator's deadline of at least 15 ns, charge conservation of the floating IDCT sets in
+the gaps, the two-set CMFB, chopping once a cycle, about 201 uA of supply current, the LFSR's period of 32767
+cycles against a coherent 1 kHz input, and its only lock-up state, which rst excludes.
+

@@ -1,196 +1,283 @@
-"""Bit-true model of the delta-sigma rms loop."""
+"""Bit-true model of the double-sampled rms loop."""
 import dataclasses
+import functools
 
 import numpy as np
 
 UNIT = 53e-15
 CLOCK = 256e3
+IDCT_UNITS = 7.8e-12 / UNIT
+LFSR_STAGES = 15
+LFSR_PERIOD = 2 ** LFSR_STAGES - 1
+UNIT_MISMATCH = 0.0047 / 5
+BRANCHES = ("int1_input", "int1_reference", "int2_input", "dac", "idct")
+
+
+@dataclasses.dataclass(frozen=True)
+class Copy:
+    # switched capacitors of one copy, Cu per side
+    int1_input: float = 4.0
+    int1_reference: float = 20.0
+    int2_input: float = 4.0
+    dac: float = 100.0
+    idct: float = IDCT_UNITS
 
 
 @dataclasses.dataclass(frozen=True)
 class LoopParameters:
-    # integrator and adder coefficients
-    a1: float = 4 / 24
-    a2: float = 0.5
+    # copies alternate phase by phase; one copy is the single-sampled loop
+    copies: tuple = (Copy(), Copy())
+    int1_integrating: float = 24.0
+    int2_integrating: float = 8.0
+    c_avg: float = 16.4e-9
+
+    # adder weights and dither capacitor, Cu
     wx: float = 1.0
     w1: float = 6.0
     w2: float = 6.0
-    k: float = 5.0
+    dither: float = 0.0
+    taps: tuple = (15, 8)
 
-    # capacitors, farads; c_avg sits across both pins, the others are per side
-    c_l: float = 20 * UNIT
-    c_m: float = 100 * UNIT
-    c_i: float = 7.5e-12
-    c_avg: float = 4.1e-9
-
-    # rectifier mode; threshold on |v2|, rising as max(threshold, alpha*k*y) when alpha > 0
-    threshold: float = 0.5
-    threshold_alpha: float = 0.0
-    hold_cycles: int = 32
-    disconnect_in_rectifier: bool = True
-
-    # comparator, volts at its input
-    offset: float = 0.0
-    dither_rms: float = 0.0
+    # uniform comparator dither as a share of the 2 K y quantizer step
+    uniform_dither: float = 0.0
     seed: int = 0
 
-    # multiplicand x[n + delay] paired with d[n]
-    multiplicand_delay: int = 0
+    # rectifier mode while abs(v2) > max(threshold, alpha K y) at the end of p2; the comparator then sees x alone
+    threshold: float = 0.1
+    threshold_alpha: float = 0.5
+    hold_cycles: int = 32
 
-    # optional integrator output clip, volts differential
-    swing_limit: float = 0.0
+    # comparator offset, volts at the adder node
+    offset: float = 0.0
+
+    @property
+    def k(self):
+        return self.copies[0].int1_reference / self.copies[0].int1_input
+
+    @property
+    def rate(self):
+        return CLOCK * len(self.copies)
+
+
+SINGLE = LoopParameters(copies=(Copy(),), c_avg=8.2e-9)
 
 
 @dataclasses.dataclass
 class LoopRecord:
-    y: np.ndarray            # y at the start of each cycle, plus the final value
-    q_dac: np.ndarray        # charge from the filter into the averaging node per cycle
-    q_ref: np.ndarray        # charge taken by the reference capacitors per cycle
+    y: np.ndarray            # y at the start of each step, plus the final value
+    q_dac: np.ndarray        # charge from the filter into the averaging node per step
+    q_ref: np.ndarray        # charge taken by the reference capacitors per step
     bits: np.ndarray
-    v1: np.ndarray           # integrator outputs at the end of each p2
+    v1: np.ndarray           # integrator outputs after each step's transfer
     v2: np.ndarray
-    rectifier: np.ndarray    # cycle ran in rectifier mode
-    packet: np.ndarray       # DAC packet c_m*x*d placed on CI per cycle
-    state: dict              # final y, ci, v1, v2, hold to continue a run
+    rectifier: np.ndarray    # step ran in rectifier mode
+    state: dict              # everything needed to continue the run
+
+
+def mismatched(params, seed):
+    """Copy of params whose every copy has its own capacitors drawn from the kit's MIM mismatch."""
+    rng = np.random.default_rng(seed)
+    copies = []
+    for copy in params.copies:
+        values = {}
+        for branch in BRANCHES:
+            units = getattr(copy, branch)
+            values[branch] = units * (1 + rng.normal() * UNIT_MISMATCH / np.sqrt(units))
+        copies.append(Copy(**values))
+    return dataclasses.replace(params, copies=tuple(copies))
+
+
+@functools.lru_cache(maxsize=None)
+def lfsr_first_stage():
+    """Stage 1 of x^15 + x^14 + 1 over one period from the seed 1000...0."""
+    bits = np.zeros(LFSR_PERIOD + LFSR_STAGES, dtype=np.int8)
+    bits[LFSR_STAGES - 1] = 1
+    for n in range(LFSR_STAGES - 1, LFSR_PERIOD + LFSR_STAGES - 1):
+        bits[n + 1] = bits[n - 13] ^ bits[n - 14]
+    return bits[LFSR_STAGES - 1:LFSR_STAGES - 1 + LFSR_PERIOD]
+
+
+def lfsr_stage(stage, cycles):
+    """Bit of one stage at each clock cycle from the seed; stage k lags stage 1 by k - 1 cycles."""
+    return lfsr_first_stage()[(np.asarray(cycles) - stage + 1) % LFSR_PERIOD]
+
+
+def prepare(params, rows=1):
+    """Per-row arrays for run(), from one LoopParameters or one per row."""
+    if isinstance(params, LoopParameters):
+        params = [params] * rows
+    counts = {len(p.copies) for p in params}
+    if len(counts) != 1:
+        raise ValueError("every row needs the same number of copies")
+
+    def column(getter):
+        return np.array([getter(p) for p in params], dtype=float)
+
+    copies = counts.pop()
+    bank = {"copies": copies, "rows": len(params), "seed": params[0].seed}
+    for name, branch, scale in (("int1_input", "int1_input", "int1_integrating"),
+                                ("int1_reference", "int1_reference", "int1_integrating"),
+                                ("int2_input", "int2_input", "int2_integrating")):
+        bank[name] = np.array([column(lambda p: getattr(p.copies[c], branch) / getattr(p, scale))
+                               for c in range(copies)])
+    for name in ("dac", "idct"):
+        bank[name] = np.array([column(lambda p: getattr(p.copies[c], name) * UNIT) for c in range(copies)])
+    bank["load"] = np.array([column(lambda p: p.copies[c].int1_reference * UNIT) for c in range(copies)])
+    bank["taps"] = np.array([[p.taps[c] for p in params] for c in range(copies)], dtype=int)
+    for name in ("wx", "w1", "w2", "dither", "offset", "threshold"):
+        bank[name] = column(lambda p: getattr(p, name))
+    bank["node"] = column(lambda p: 2 * p.c_avg)
+    bank["uniform"] = column(lambda p: p.uniform_dither * p.k)
+    bank["alpha"] = column(lambda p: p.threshold_alpha * p.k)
+    bank["hold"] = np.array([p.hold_cycles * copies for p in params], dtype=int)
+    bank["normal_total"] = bank["wx"] + bank["w1"] + bank["w2"] + bank["dither"]
+    bank["rectifier_total"] = bank["wx"]
+    return bank
 
 
 def as_rows(values, rows):
     return np.broadcast_to(np.asarray(values, dtype=float), (rows,)).copy()
 
 
-def overload_threshold(params, y):
-    if params.threshold_alpha > 0:
-        return np.maximum(params.threshold, params.threshold_alpha * params.k * y)
-    return np.full_like(y, params.threshold)
-
-
-def multiplicands(params, x, lookahead=None):
-    # one clock late pairs x[n+1] with d[n]; lookahead is the sample after the chunk
-    if params.multiplicand_delay == 0:
-        return x
-    shifted = np.empty_like(x)
-    shifted[:, :-1] = x[:, 1:]
-    shifted[:, -1] = x[:, -1] if lookahead is None else lookahead
-    return shifted
-
-
-def comparator_noise(params, shape, chunk=0):
-    if params.dither_rms <= 0:
-        return np.zeros(shape)
-    return np.random.default_rng((params.seed, chunk)).normal(0.0, params.dither_rms, shape)
-
-
-def transfer(params, y, ci):
-    # p1: CI shares with the averaging node while the reference capacitors take c_l*y
-    node = 2 * params.c_avg
-    q_ref = params.c_l * y
-    y_next = (node * y + params.c_i * ci - q_ref) / (node + params.c_i)
-    q_dac = node * (y_next - y) + q_ref
-    return y_next, q_dac, q_ref
-
-
-def comparator_input(params, x, v1, v2, holding):
-    total = params.wx + params.w1 + params.w2
-    normal = (params.wx * x + params.w1 * v1 + params.w2 * v2) / total
-    if params.disconnect_in_rectifier:
-        return np.where(holding, x, normal)
-    return normal
-
-
-def clip(params, v):
-    if params.swing_limit > 0:
-        return np.clip(v, -params.swing_limit, params.swing_limit)
-    return v
-
-
-def initial_state(rows, y0=0.0, ci0=None, v1_0=0.0, v2_0=0.0, hold0=0):
-    """Start state; CI follows y unless ci0 is given."""
+def initial_state(bank, y0=0.0, ci0=None, v1_0=0.0, v2_0=0.0, hold0=0):
+    """Start state after rst; both CI sets follow y unless ci0 is given."""
+    rows, copies = bank["rows"], bank["copies"]
     y = as_rows(y0, rows)
+    ci = np.array([y.copy() if ci0 is None else as_rows(ci0, rows) for _ in range(copies)])
     return {
-        "y": y,
-        "ci": y.copy() if ci0 is None else as_rows(ci0, rows),
-        "v1": as_rows(v1_0, rows),
-        "v2": as_rows(v2_0, rows),
+        "y": y, "ci": ci, "v1": as_rows(v1_0, rows), "v2": as_rows(v2_0, rows),
         "hold": np.broadcast_to(np.asarray(hold0, dtype=int), (rows,)).copy(),
+        "step": 0, "rng": np.random.default_rng(bank["seed"]),
     }
 
 
-def run(params, x, y0=0.0, ci0=None, state=None, lookahead=None, chunk=0):
-    """Run rows of input samples x (rows, cycles) through the loop from y0, or from a state."""
+def dither_signs(bank, first, steps):
+    """+1 or -1 per step and row from the LFSR stage of the step's copy."""
+    step = first + np.arange(steps)
+    taps = bank["taps"][step % bank["copies"]]
+    return 2.0 * lfsr_stage(taps, (step // bank["copies"])[:, None]) - 1.0
+
+
+def run(params, x, y0=0.0, ci0=None, state=None):
+    """Run rows of input samples x (rows, steps), one step a phase, from y0 or from a state."""
     x = np.atleast_2d(np.asarray(x, dtype=float))
-    rows, cycles = x.shape
+    rows, steps = x.shape
+    bank = params if isinstance(params, dict) else prepare(params, rows)
     if state is None:
-        state = initial_state(rows, y0, ci0)
-    y, ci, v1, v2, hold = (state[key].copy() for key in ("y", "ci", "v1", "v2", "hold"))
+        state = initial_state(bank, y0, ci0)
+    y, v1, v2, hold = (state[key].copy() for key in ("y", "v1", "v2", "hold"))
+    ci = state["ci"].copy()
+    first, rng = state["step"], state["rng"]
+    copies = bank["copies"]
 
-    multiplicand = multiplicands(params, x, lookahead)
-    noise = comparator_noise(params, x.shape, chunk)
-    record = LoopRecord(
-        y=np.empty((rows, cycles + 1)), q_dac=np.empty((rows, cycles)), q_ref=np.empty((rows, cycles)),
-        bits=np.empty((rows, cycles), dtype=np.int8), v1=np.empty((rows, cycles)),
-        v2=np.empty((rows, cycles)), rectifier=np.empty((rows, cycles), dtype=bool),
-        packet=np.empty((rows, cycles)), state={})
+    samples = np.ascontiguousarray(x.T)
+    signs = dither_signs(bank, first, steps) * bank["dither"]
+    if bank["uniform"].any():
+        signs = signs + rng.uniform(-1.0, 1.0, (steps, rows)) * bank["uniform"] * bank["wx"]
+    out = {name: np.empty((steps, rows)) for name in ("y", "q_dac", "q_ref", "v1", "v2")}
+    bits = np.empty((steps, rows))
+    rectifier = np.empty((steps, rows), dtype=bool)
 
-    for n in range(cycles):
-        xn = x[:, n]
-        record.y[:, n] = y
+    # node share y_next = keep*y + take*ci, folded per copy
+    node, idct, load = bank["node"], bank["idct"], bank["load"]
+    per_copy = list(zip((node - load) / (node + idct), idct / (node + idct), load, bank["int1_input"],
+                        bank["int1_reference"], bank["int2_input"], bank["dac"] / idct))
+    wx, w1, w2 = bank["wx"], bank["w1"], bank["w2"]
+    offset_normal = bank["offset"] * bank["normal_total"]
+    offset_rectifier = bank["offset"] * bank["rectifier_total"]
+    threshold, alpha, hold_steps = bank["threshold"], bank["alpha"], bank["hold"]
+    y_out, q_dac_out, q_ref_out, v1_out, v2_out = (out[name] for name in ("y", "q_dac", "q_ref", "v1", "v2"))
+    u = np.empty(rows)
+    scratch = np.empty(rows)
 
-        # p1 averaging node
-        y_next, q_dac, q_ref = transfer(params, y, ci)
-        ci = y_next
+    for j in range(steps):
+        c = (first + j) % copies
+        keep, take, load_c, int1_input, int1_reference, int2_input, packet = per_copy[c]
+        xj = samples[j]
+        ci_c = ci[c]
+        y_out[j] = y
 
-        # p1 reset and decision
+        # averaging node: this copy's CI set shares while its reference takes y
+        y_next = keep * y
+        y_next += take * ci_c
+        q_ref = q_ref_out[j]
+        np.multiply(load_c, y, out=q_ref)
+        np.subtract(y_next, y, out=scratch)
+        scratch *= node
+        np.add(scratch, q_ref, out=q_dac_out[j])
+        ci_c[:] = y_next
+
+        # rectifier reset and decision
         holding = hold > 0
-        v1 = np.where(holding, 0.0, v1)
-        v2 = np.where(holding, 0.0, v2)
-        u = comparator_input(params, xn, v1, v2, holding) + params.offset + noise[:, n]
-        d = np.where(u >= 0, 1.0, -1.0)
+        rectifier[j] = holding
+        np.multiply(signs[j], y, out=u)
+        u += wx * xj
+        u += offset_normal
+        u += w1 * v1
+        u += w2 * v2
+        if holding.any():
+            v1[holding] = 0.0
+            v2[holding] = 0.0
+            u[holding] = (wx * xj + offset_rectifier)[holding]
+        d = bits[j]
+        np.copysign(1.0, u, out=d)
 
-        # p2 integrators and DAC
-        packet = params.c_m * multiplicand[:, n] * d
-        v2 = clip(params, v2 + params.a2 * v1)
-        v1 = clip(params, v1 + params.a1 * (xn - params.k * y * d))
-        ci = ci + packet / params.c_i
+        # transfer of the same copy and the same sample
+        v2 += int2_input * v1
+        np.multiply(y, d, out=scratch)
+        scratch *= int1_reference
+        v1 -= scratch
+        v1 += int1_input * xj
+        np.multiply(xj, d, out=scratch)
+        scratch *= packet
+        ci_c += scratch
+        v1_out[j] = v1
+        v2_out[j] = v2
 
-        # overload check at the end of p2
-        over = np.abs(v2) > overload_threshold(params, y)
-        hold = np.where(over, params.hold_cycles, np.maximum(hold - 1, 0))
-
-        record.q_dac[:, n] = q_dac
-        record.q_ref[:, n] = q_ref
-        record.bits[:, n] = d
-        record.v1[:, n] = v1
-        record.v2[:, n] = v2
-        record.rectifier[:, n] = holding
-        record.packet[:, n] = packet
+        # overload check once a cycle, at the end of p2
+        hold -= 1
+        np.maximum(hold, 0, out=hold)
+        if c == copies - 1:
+            over = np.abs(v2) > np.maximum(threshold, alpha * y)
+            hold[over] = hold_steps[over]
         y = y_next
 
-    record.y[:, cycles] = y
-    record.state = {"y": y, "ci": ci, "v1": v1, "v2": v2, "hold": hold}
+    record = LoopRecord(
+        y=np.vstack([out["y"], y]).T, q_dac=out["q_dac"].T, q_ref=out["q_ref"].T, bits=bits.T.astype(np.int8),
+        v1=out["v1"].T, v2=out["v2"].T, rectifier=rectifier.T,
+        state={"y": y, "ci": ci, "v1": v1, "v2": v2, "hold": hold, "step": first + steps, "rng": rng})
     return record
 
 
 def implied_rms(record, start, stop):
-    """Reading y_mean*sqrt(Q_dac/Q_ref) over cycles [start, stop) per row."""
+    """Reading y_mean*sqrt(Q_dac/Q_ref) over steps [start, stop) per row."""
     y_mean = record.y[:, start:stop].mean(axis=1)
     ratio = record.q_dac[:, start:stop].sum(axis=1) / record.q_ref[:, start:stop].sum(axis=1)
     return y_mean * np.sqrt(ratio)
 
 
-def drive_ratio(params, record, x, cycles):
-    """Charge into C_avg as a share of the full-wave rectified drive c_m*sum|x|."""
-    x = np.atleast_2d(x)
-    net = record.q_dac[:, :cycles].sum(axis=1) - record.q_ref[:, :cycles].sum(axis=1)
-    return net / (params.c_m * np.abs(x[:, :cycles]).sum(axis=1))
+def drive_ratio(params, record, x, steps):
+    """Charge into C_avg as a share of the full-wave rectified drive c_M*abs(x), summed over copies."""
+    x = np.atleast_2d(x)[:, :steps]
+    dac = np.array([copy.dac for copy in params.copies]) * UNIT
+    drive = (dac[np.arange(steps) % len(params.copies)] * np.abs(x)).sum(axis=1)
+    net = record.q_dac[:, :steps].sum(axis=1) - record.q_ref[:, :steps].sum(axis=1)
+    return net / drive
 
 
 def swings(record, start=0):
-    """Peak |v1| and |v2| per row from cycle start on."""
+    """Peak abs(v1) and abs(v2) per row from step start on."""
     return np.abs(record.v1[:, start:]).max(axis=1), np.abs(record.v2[:, start:]).max(axis=1)
 
 
 def ntf_denominator(params):
-    """Coefficients in z^-1 of the NTF denominator, NTF = (1 - z^-1)^2 / D, quantizer gain 1 against k*y*d."""
-    first = params.a1 * params.w1 / params.wx
-    second = params.a1 * params.a2 * params.w2 / params.wx
-    return (1.0, first - 2, 1 - first + second)
+    """Coefficients in z^-1 of the NTF denominator, NTF = (1 - z^-1)^2 / D, quantizer gain 1 against K*y*d."""
+    a1 = params.copies[0].int1_input / params.int1_integrating
+    a2 = params.copies[0].int2_input / params.int2_integrating
+    return (1.0, a1 * params.w1 / params.wx - 2, 1 - a1 * params.w1 / params.wx + a1 * a2 * params.w2 / params.wx)
+
+
+def corner(params):
+    """Small-signal averaging corner in Hz: 2 cL per volt a transfer, one transfer a step."""
+    load = np.mean([copy.int1_reference for copy in params.copies]) * UNIT
+    return 2 * load * params.rate / (2 * np.pi * 2 * params.c_avg)

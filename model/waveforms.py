@@ -4,6 +4,7 @@ import functools
 import numpy as np
 
 CLOCK = 256e3
+SAMPLE_RATE = 2 * CLOCK
 PHASES = 16
 FREQUENCY = 1e3
 PULSE_DUTY = 0.1
@@ -80,19 +81,36 @@ def shape_rms(name, frequency=FREQUENCY):
     return float(np.sqrt(np.mean(SHAPE_FUNCTIONS[name](fine_grid(), frequency) ** 2)))
 
 
-def sample_times(cycles, phase=0, phases=PHASES, clock=CLOCK):
+def sample_times(count, phase=0, phases=PHASES, rate=SAMPLE_RATE, start=0):
     # phase in steps of one clock period over phases
-    return (np.arange(cycles) + phase / phases) / clock
+    return (start + np.arange(count) + phase / phases * rate / CLOCK) / rate
 
 
-def waveform(name, rms, cycles, phase=0, frequency=FREQUENCY, noise_rms=0.0, seed=0):
+def waveform(name, rms, count, phase=0, frequency=FREQUENCY, noise_rms=0.0, seed=0, rate=SAMPLE_RATE,
+             phases=PHASES, start=0):
     if name not in SHAPE_FUNCTIONS:
         raise ValueError(f"unknown waveform {name!r}")
-    fraction = sample_times(cycles, phase) * frequency
+    fraction = sample_times(count, phase, phases, rate, start) * frequency
     values = SHAPE_FUNCTIONS[name](fraction, frequency) * (rms / shape_rms(name, frequency))
 
     if noise_rms > 0:
-        values = values + np.random.default_rng(seed).normal(0.0, noise_rms, cycles)
+        values = values + np.random.default_rng(seed).normal(0.0, noise_rms, count)
+    return values
+
+
+def batch(cases, count, phases, rate=SAMPLE_RATE, start=0):
+    """Rows of samples for cases of (name, rms, frequency, phase), grouped by shape."""
+    values = np.empty((len(cases), count))
+    steps = start + np.arange(count)
+    for name in {case[0] for case in cases}:
+        if name not in SHAPE_FUNCTIONS:
+            raise ValueError(f"unknown waveform {name!r}")
+        rows = [i for i, case in enumerate(cases) if case[0] == name]
+        rms = np.array([cases[i][1] for i in rows])[:, None]
+        frequency = np.array([cases[i][2] for i in rows])[:, None]
+        offset = np.array([cases[i][3] for i in rows])[:, None] / phases * rate / CLOCK
+        scale = rms / np.array([[shape_rms(name, float(f))] for f in frequency[:, 0]])
+        values[rows] = SHAPE_FUNCTIONS[name]((steps + offset) / rate * frequency, frequency) * scale
     return values
 
 

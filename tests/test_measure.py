@@ -240,3 +240,37 @@ def test_drive_ratio_from_cumulative_charges():
     assert measure.drive_ratio(t, q_dac, q_ref, 0, period, 8, cumulative=True) == pytest.approx(1.0, abs=1e-3)
     alternating = np.cumsum(np.r_[0, np.diff(t)] * packet) * 1e-6
     assert abs(measure.drive_ratio(t, alternating, q_ref, 0, period, 8, cumulative=True)) < 1e-2
+
+
+# divider density
+
+def test_density_error_takes_the_worst_run():
+    args = measure.parser().parse_args(["density", case("density_pos.log"), case("density_neg.log"),
+                                        "--ideal", "0.5", "-0.5"])
+    assert args.run(args) == ("density_error", pytest.approx(0.0049))
+
+
+def test_density_error_in_the_other_order():
+    args = measure.parser().parse_args(["density", case("density_neg.log"), case("density_pos.log"),
+                                        "--ideal", "-0.5", "0.5"])
+    assert args.run(args)[1] == pytest.approx(0.0049)
+
+
+def test_density_with_a_swapped_sign_reads_large():
+    args = measure.parser().parse_args(["density", case("density_pos.log"), case("density_neg.log"),
+                                        "--ideal", "-0.5", "0.5"])
+    assert args.run(args)[1] == pytest.approx(1.003)
+
+
+@pytest.mark.parametrize("name", ["density_nan.log", "density_absent.log", "absent.log"])
+def test_density_rejects_bad_logs(name):
+    args = measure.parser().parse_args(["density", case(name), "--ideal", "0.5"])
+    with pytest.raises(ValueError):
+        args.run(args)
+
+
+def test_density_needs_one_ideal_a_log():
+    args = measure.parser().parse_args(["density", case("density_pos.log"), case("density_neg.log"),
+                                        "--ideal", "0.5"])
+    with pytest.raises(ValueError):
+        args.run(args)
