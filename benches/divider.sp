@@ -51,34 +51,21 @@ cd2 d2 0 20f
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(d1) v(d2) v(vdd) i(vsupply)
 let period = 1/256e3
 let count = 512
 let stop = (count + 9.5)*period
 tran 100n $&stop 0 100n uic
-
-* cycles counted from the first decision after reset, d1 at the end of p1 and d2 at the end of p2
-let from1 = 8.5*period + 100n
-let to1 = from1 + count*period
-let from2 = 9*period + 100n
-let to2 = from2 + count*period
-let mean1 = -1
-let mean2 = -1
-meas tran mean1 avg v(d1) from=$&from1 to=$&to1
-meas tran mean2 avg v(d2) from=$&from2 to=$&to2
-let vsupply = v(vdd)[length(v(vdd))-1]
-let density = (mean1 + mean2)/vsupply - 1
-let density_d1 = 2*mean1/vsupply - 1
-let density_d2 = 2*mean2/vsupply - 1
+wrdata bits.txt v(d1) v(d2) v(vdd)
 
 * supply current of the divider over the window
+let from = 8.5*period
+let to = from + count*period
 let idd = 0
-meas tran idd avg i(vsupply) from=$&from1 to=$&to1
+meas tran idd avg i(vsupply) from=$&from to=$&to
 let divider_idd_ua = 1e6*idd
-
-echo "density = $&density"
-echo "density_d1 = $&density_d1"
-echo "density_d2 = $&density_d2"
 echo "divider_idd_ua = $&divider_idd_ua"
 .endc
 .end

@@ -161,28 +161,32 @@ def settle_command(args):
     return "settle_pct", max(errors)
 
 
-def printed_figure(path, name):
-    """The last value printed as 'name = number' in a run log."""
-    if not os.path.isfile(path):
-        raise ValueError(f"missing file {path}")
-    value = None
-    with open(path, errors="replace") as handle:
-        for line in handle:
-            words = line.split("=")
-            if len(words) == 2 and words[0].strip() == name:
-                try:
-                    value = float(words[1])
-                except ValueError:
-                    raise ValueError(f"{name} in {path} is not a number: {words[1].strip()}") from None
-    if value is None or not math.isfinite(value):
-        raise ValueError(f"no finite {name} printed in {path}")
-    return value
+def sampled_density(t, d1, d2, supply, t0, period, cycles):
+    """Mean of the bits as used: d1 in the middle of the next p2, d2 in the middle of the next p1."""
+    if cycles < 1 or period <= 0:
+        raise ValueError("need at least one cycle of positive period")
+    start = t0 + period * np.arange(cycles)
+    times = np.concatenate((start + 0.25 * period, start + 0.75 * period))
+    if times.min() < t[0] or times.max() > t[-1]:
+        raise ValueError(f"samples from {times.min()} to {times.max()} outside the record [{t[0]}, {t[-1]}]")
+    levels = np.concatenate((np.interp(times[:cycles], t, d1), np.interp(times[cycles:], t, d2)))
+    half = np.interp(times, t, supply) / 2
+    return float(np.mean(np.where(levels > half, 1.0, -1.0)))
 
 
 def density_command(args):
     if len(args.file) != len(args.ideal):
-        raise ValueError(f"{len(args.file)} logs for {len(args.ideal)} ideal densities")
-    errors = [abs(printed_figure(run_file(path), "density") - ideal) for path, ideal in zip(args.file, args.ideal)]
+        raise ValueError(f"{len(args.file)} records for {len(args.ideal)} ideal densities")
+    labels = args.label or [str(index + 1) for index in range(len(args.file))]
+    if len(labels) != len(args.file):
+        raise ValueError(f"{len(labels)} labels for {len(args.file)} records")
+    errors = []
+    for path, ideal, label in zip(args.file, args.ideal, labels):
+        columns = read_wrdata(run_file(path), ["time", args.d1, args.d2, args.supply])
+        density = sampled_density(columns["time"], columns[args.d1], columns[args.d2], columns[args.supply],
+                                  args.t0, args.period, args.cycles)
+        print(f"density_{label} = {density:.6g}")
+        errors.append(abs(density - ideal))
     return "density_error", max(errors)
 
 
@@ -231,8 +235,15 @@ def parser():
     settle.set_defaults(run=settle_command)
 
     density = commands.add_parser("density", help="worst bit-density error of split divider runs")
-    density.add_argument("file", nargs="+", help="run logs that print density = number")
+    density.add_argument("file", nargs="+", help="wrdata records of the two bits and the supply")
     density.add_argument("--ideal", type=float, nargs="+", required=True)
+    density.add_argument("--t0", type=float, required=True, help="start of the first p2 after the first decision")
+    density.add_argument("--period", type=float, required=True)
+    density.add_argument("--cycles", type=int, required=True)
+    density.add_argument("--label", nargs="+", help="names of the printed densities")
+    density.add_argument("--d1", default="v(d1)")
+    density.add_argument("--d2", default="v(d2)")
+    density.add_argument("--supply", default="v(vdd)")
     density.set_defaults(run=density_command)
 
     margin = commands.add_parser("margin", help="phase margin of an ac loop gain")

@@ -36,12 +36,12 @@ xis2 slaveb slavef vdd vss inv
 xts2 slavef slave clkb clk vdd vss tgate
 
 * latch node loads
-* 20 fF on each latch node keeps the state through a coarse time step at the clock edge,
+* 100 fF on each latch node keeps the state through a coarse time step at the clock edge,
 * where the latch otherwise settled at its metastable point in the converter runs.
-cwm master vss 20f
-cwmb masterb vss 20f
-cws slave vss 20f
-cwsb slaveb vss 20f
+cwm master vss 100f
+cwmb masterb vss 100f
+cws slave vss 100f
+cwsb slaveb vss 100f
 
 * outputs
 xo1 slaveb db vdd vss inv

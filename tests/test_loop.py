@@ -188,9 +188,18 @@ def test_hold_forces_sign_of_x_with_offset():
     assert list(record.bits[0]) == [1, 1, 1, -1]
 
 
+def test_fixed_threshold_enters_rectifier_mode():
+    # v2 preset on either side of the 0.69 V threshold at full scale
+    bank = loop.prepare(CHOSEN, 2)
+    state = loop.initial_state(bank, np.array([0.2, 0.2]), v2_0=np.array([0.8, 0.6]))
+    record = loop.run(bank, np.zeros((2, 4)), state=state)
+    assert record.rectifier[0, 2] and not record.rectifier[1, 2]
+
+
 def test_rising_threshold_enters_rectifier_mode():
     # v2 preset between the floor and K*y: only the rising threshold stays out
-    bank = loop.prepare(CHOSEN, 2)
+    rising = dataclasses.replace(CHOSEN, threshold=0.1, threshold_alpha=1.0)
+    bank = loop.prepare(rising, 2)
     state = loop.initial_state(bank, np.array([0.02, 0.2]), v2_0=0.5)
     record = loop.run(bank, np.zeros((2, 4)), state=state)
     assert record.rectifier[0, 2] and not record.rectifier[1, 2]

@@ -244,33 +244,45 @@ def test_drive_ratio_from_cumulative_charges():
 
 # divider density
 
-def test_density_error_takes_the_worst_run():
-    args = measure.parser().parse_args(["density", case("density_pos.log"), case("density_neg.log"),
-                                        "--ideal", "0.5", "-0.5"])
-    assert args.run(args) == ("density_error", pytest.approx(0.0049))
+PERIOD = 1 / 256e3
+DENSITY = ["--period", str(PERIOD), "--cycles", "8"]
 
 
-def test_density_error_in_the_other_order():
-    args = measure.parser().parse_args(["density", case("density_neg.log"), case("density_pos.log"),
-                                        "--ideal", "-0.5", "0.5"])
-    assert args.run(args)[1] == pytest.approx(0.0049)
+def density_args(*words, t0=2.5 * PERIOD):
+    return measure.parser().parse_args(["density", *words, "--t0", str(t0), *DENSITY])
+
+
+def test_density_samples_the_bits_as_used():
+    args = density_args(case("bits_three_quarters.txt"), case("bits_quarter.txt"), "--ideal", "0.5", "-0.5")
+    assert args.run(args) == ("density_error", pytest.approx(0.0))
+
+
+def test_density_error_takes_the_worst_in_both_orders():
+    args = density_args(case("bits_three_quarters.txt"), case("bits_quarter.txt"), "--ideal", "0.25", "-0.5")
+    assert args.run(args)[1] == pytest.approx(0.25)
+    args = density_args(case("bits_quarter.txt"), case("bits_three_quarters.txt"), "--ideal", "-0.5", "0.25")
+    assert args.run(args)[1] == pytest.approx(0.25)
 
 
 def test_density_with_a_swapped_sign_reads_large():
-    args = measure.parser().parse_args(["density", case("density_pos.log"), case("density_neg.log"),
-                                        "--ideal", "-0.5", "0.5"])
-    assert args.run(args)[1] == pytest.approx(1.003)
+    args = density_args(case("bits_three_quarters.txt"), "--ideal", "-0.5")
+    assert args.run(args)[1] == pytest.approx(1.0)
 
 
-@pytest.mark.parametrize("name", ["density_nan.log", "density_absent.log", "absent.log"])
-def test_density_rejects_bad_logs(name):
-    args = measure.parser().parse_args(["density", case(name), "--ideal", "0.5"])
+@pytest.mark.parametrize("name", ["tran_nan.txt", "tran_text.txt", "absent.txt", "tran_ok.txt"])
+def test_density_rejects_bad_records(name):
+    args = density_args(case(name), "--ideal", "0.5")
     with pytest.raises(ValueError):
         args.run(args)
 
 
-def test_density_needs_one_ideal_a_log():
-    args = measure.parser().parse_args(["density", case("density_pos.log"), case("density_neg.log"),
-                                        "--ideal", "0.5"])
+def test_density_window_outside_the_record_fails():
+    args = density_args(case("bits_quarter.txt"), "--ideal", "-0.5", t0=8 * PERIOD)
+    with pytest.raises(ValueError):
+        args.run(args)
+
+
+def test_density_needs_one_ideal_a_record():
+    args = density_args(case("bits_three_quarters.txt"), case("bits_quarter.txt"), "--ideal", "0.5")
     with pytest.raises(ValueError):
         args.run(args)

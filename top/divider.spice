@@ -61,7 +61,13 @@ xdbni ditherbnb ditherbn vdd vss inv
 xova ovap ovan p2b overa overab ibova vdd vss comparator
 xovb ovbp ovbn p2b overb overbb ibovb vdd vss comparator
 xover overab overbb over vdd vss nand2
-xoverb over rstb overl vdd vss nand2
+
+* overload flag taken in p1 only
+* The flag charges the hold only in the next p1, well after the p2b edge, so a glitch of a
+* detector's latch at that edge cannot start rectifier mode.
+xoverp over p1 overpb vdd vss nand2
+xoverpi overpb overp vdd vss inv
+xoverb overp rstb overl vdd vss nand2
 
 * rectifier-mode hold
 xhch hold overl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
