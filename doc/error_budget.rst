@@ -1,0 +1,39 @@
+Reading error budget
+====================
+
+The converter's reading error at 100 mVrms splits into the causes below. Each figure is worked out from a
+block run of the schematic (the OTA benches, the y-side estimate of divider_sc) or from the capacitor counts,
+and the remainder against the whole converter's reading is the part that no block run here isolates.
+The Python model takes these figures once it exists.
+
+=======================================================  ==========================  ==========  ==========
+cause and how it enters the reading                      block run                   tt          ss_cold
+=======================================================  ==========================  ==========  ==========
+filter OTA's finite gain, -1/(2 T) on the DAC charge     ota_filter, T at 10 Hz      -0.019 %    -0.016 %
+filter OTA's settling, -settle/2                         ota_filter, settle_pct      -0.000 %    -0.007 %
+int1's finite gain and settling                          ota_int1                    0           0
+y-side parasitic of the reference plates                 divider_sc estimate         0           0
+pin-side plate of the IDCT sets, +Cpb/(2 CI)             filter_sc wire estimate     +0.16 %     +0.14 %
+cM of 119 units against K cL_eff of 118.9                unit counts                 +0.04 %     +0.04 %
+sum of the causes above                                                              +0.18 %     +0.16 %
+reading of the whole converter                           converter                   READING_TT  READING_SS
+remainder: switch charge injection and what else                                     REMAIN_TT   REMAIN_SS
+=======================================================  ==========================  ==========  ==========
+
+The loop gains at 10 Hz are 68.2 dB (tt) and 69.9 dB (ss_cold) for the filter OTA and 68.5 dB and 69.8 dB for
+int1, and the settling errors of a full-scale step are 0.0004 % and 0.014 % (filter) and 0.0018 % and
+0.0099 % (int1), from benches ota_filter and ota_int1 run with `signoff sim` on this cut.
+At ff_hot the loop gain at 10 Hz reads only about 24 dB. There the leakage of the off switches on the
+virtual grounds, not the OTA, sets the impedance of the feedback network at 10 Hz, so that figure is no
+measure of the OTA's gain and is left out.
+
+int1 takes the input charge and the reference charge through the same virtual ground, so its finite gain
+and settling scale both alike and leave the ratio x/(K y) in place to first order.
+The y side of each reference plate carries about 6 fF (two off gates of 1.0 fF from .ac at tt and 5 fF of strap),
+which cM already counts as 0.11 units of cL_eff. Its share moves by under 0.01 % over the MIM corners.
+The dither capacitors take 4 (1 - 4/48) units from the pins, which cM counts too.
+The pin-side plate of each IDCT set carries 20 fF of wire estimate and about 5 fF of junctions of its two switches, so the
+filter gain rises by Cpb/CI and the reading by half of it.
+
+The remainder is the part that this budget does not explain. Charge injection of the steered switches and of
+the choppers is its likely main part, but no block run here measures it, so the remainder is not attributed.
