@@ -174,8 +174,10 @@ specification and the changed plan and a bit-true loop of its own.
      - high
      - make timing runs 16 cycles first. The startup and divider benches run their two cases side by side
        through benches/parallel.py, and only the charge meters and pins are saved.
-     - CI prints the wall time of every bench run and their sum (benches/walltime.py).
-     - fixed, wall times in the README
+     - CI prints the wall time of every bench run and their sum (benches/walltime.py). The clean-clone
+       CI run of commit 795bbf2 took 47 minutes for make test on 8 cores, and the bench runs summed to
+       329 minutes of wall time.
+     - fixed for 8 cores; a 2-core machine would need several hours
    * - DR15
      - A 3 % parasitic share on the y side spreads the gain by 0.19 % over the MIM corners.
      - low
@@ -234,9 +236,11 @@ specification and the changed plan and a bit-true loop of its own.
    * - DR23
      - Counting the 8 rst cycles costs 0.0078 of the 0.01 density limit.
      - low
-     - The window starts at the first decision after rst falls.
-     - Bench divider.
-     - fixed
+     - The window starts at the first decision after rst falls, and each bit is sampled in the phase
+       that it steers.
+     - Bench divider: 0.0020 at tt, 0.039 at ss_cold (missed, listed), 0.000 at ff_hot (schematic,
+       CI run of commit 795bbf2).
+     - fixed; the ss_cold miss is open
 
 Checked and found sound in the same review: start-up from y = 0 with a 0.6 V threshold and a 32-cycle hold
 (drive ratio 0.96 at 10 mVrms and 0.98 at 200 mVrms), the averaging corner, the NTF's stability, delay matching

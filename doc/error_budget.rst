@@ -1,7 +1,8 @@
 Reading error budget
 ====================
 
-The converter's reading error at 100 mVrms splits into the causes below. Each figure is worked out from a
+The converter's reading error at 100 mVrms splits into the causes below. The whole converter's readings come
+from bench converter in the clean-clone CI run of commit 795bbf2 (schematic). Each figure is worked out from a
 block run of the schematic (the OTA benches, the y-side estimate of divider_sc) or from the capacitor counts,
 and the remainder against the whole converter's reading is the part that no block run here isolates.
 The Python model takes these figures once it exists.
@@ -16,8 +17,8 @@ y-side parasitic of the reference plates                 divider_sc estimate    
 pin-side plate of the IDCT sets, +Cpb/(2 CI)             filter_sc wire estimate     +0.16 %     +0.14 %
 cM of 119 units against K cL_eff of 118.9                unit counts                 +0.04 %     +0.04 %
 sum of the causes above                                                              +0.18 %     +0.16 %
-reading of the whole converter                           converter                   READING_TT  READING_SS
-remainder: switch charge injection and what else                                     REMAIN_TT   REMAIN_SS
+reading of the whole converter                           converter                   -0.37 %     -0.82 %
+remainder: switch charge injection and what else                                     -0.55 %     -0.98 %
 =======================================================  ==========================  ==========  ==========
 
 The loop gains at 10 Hz are 68.2 dB (tt) and 69.9 dB (ss_cold) for the filter OTA and 68.5 dB and 69.8 dB for

@@ -50,7 +50,57 @@ clk --> clockgen: p1 p1d p2 p2d, chopping clock at fs/2      ibias --> bias --> 
 
 ## Results
 
-RESULTS_TABLE
+Figures come from schematic simulations with junction areas and estimated wire loads, at the corners tt
+(1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high) and ff_hot (ff, 1.98 V, 70 C, res and cap low).
+Each transistor figure is from `bash .ci/run` (which runs `signoff run signoff/trms.toml`) in a clean clone
+of commit 795bbf2, and names its bench.
+
+| row | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| reading_tt, reading (implied rms at 100 mVrms, 512 cycles) | within 1 % | -0.37 % | -0.82 % | -0.74 % | schematic, bench converter |
+| power (512 cycles) | at most 470 uW | 407 uW | (356 uW) | (472 uW) | schematic, bench converter; only tt is a row |
+| startup (drive ratio, worst of 10 and 200 mVrms, 256 cycles; 10 mVrms is the worse) | at least 0.5 | 0.794 | 0.901 | 0.838 | schematic, bench startup |
+| bit_density (divider at +0.5 and -0.5, 512 cycles) | at most 0.01 | 0.0020 | 0.039 (missed) | 0.000 | schematic, bench divider; the row asks for the extracted core |
+| int1_phase_margin, lower of both copies | at least 60 deg | 83.6 | 79.0 | 94.6 | schematic, bench ota_int1 |
+| int2_phase_margin | at least 60 deg | 92.5 | 104.9 | 95.7 | schematic, bench ota_int2 |
+| filter_phase_margin | at least 60 deg | 78.6 | 87.1 | 93.4 | schematic, bench ota_filter |
+| int1_settling, full-scale step | at most 0.05 % | 0.0018 % | 0.0099 % | 0.0033 % | schematic, bench ota_int1 |
+| int2_settling | at most 0.05 % | 0.0042 % | 0.0016 % | 0.0046 % | schematic, bench ota_int2 |
+| filter_settling | at most 0.05 % | 0.0004 % | 0.014 % | 0.0032 % | schematic, bench ota_filter |
+| prbs_sequence (the project's own row) | 0 wrong bits | 0 | 0 | 0 | schematic, bench prbs, 80 bits from rst |
+
+The model rows wait for the Python model and stand in `signoff/pending`. For the crest row, the bit-true
+loop of `doc/loop_choice.rst` (model, run by `make loop`) reads every waveform of the crest grid within
++0.132 % FS of the sine reading with matched copies and within +0.135 % FS over 20 mismatch draws, against the
+specification's 0.2 % FS. The half of that budget planned for the ideal loop (0.1 % FS) is not met.
+Coherent squares at 500 Hz and 2 kHz read -0.087 % FS and +0.154 % FS at their worst draw.
+
+The bit-density miss at ss_cold is open: the divider at +0.5 reads +0.539 there. `doc/error_budget.rst`
+splits the reading error by cause at tt and ss_cold, and `doc/crossings.rst` gives the block benches at the
+crossings of the specification's ranges. `doc/design_review.rst` keeps the review findings and their state.
+
+The supply current at tt is about 226 uA: three OTAs of about 50 uA each, two quantizer comparators of about
+20 uA each at their 5 uA bias, two overload comparators, the bias and the buffered references (10 uA), and
+the clock generator, the dither register and the switch drivers.
+
+## Run time
+
+`make test` took 2803 s (47 minutes) on 8 cores in that run, and signoff printed SIGNOFF OPEN: 11 of 17
+spec items passed, both planted faults were caught, and every open item is in `signoff/pending`. The 93
+pytest cases passed. The wall time of each bench run, as `benches/walltime.py` printed it:
+
+| bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| converter (one ngspice) | 2481 s | 2394 s | 2464 s |
+| divider (two ngspice side by side) | 2510 s | 2237 s | 2355 s |
+| startup (two ngspice side by side) | 1595 s | 1308 s | 1038 s |
+| ota_int1, ota_int2, ota_filter | 69 to 136 s | 83 to 146 s | 89 to 133 s |
+| prbs | 124 s | 118 s | 100 s |
+
+The sum of the wall times is 19,723 s (329 minutes), and the divider and startup runs use two cores each,
+so a machine with 2 cores would need well over the CI budget. Up to 13 ngspice processes of CI and three
+design runs at the lowest priority shared the 8 cores, so each long run took longer than alone. `make timing`
+measured 3.1 s a cycle at tt for the converter on its own.
 
 ## Running it
 
