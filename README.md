@@ -77,7 +77,9 @@ Coherent squares at 500 Hz and 2 kHz read -0.087 % FS and +0.154 % FS at their w
 
 The bit-density miss at ss_cold is open: the divider at +0.5 reads +0.539 there. `doc/error_budget.rst`
 splits the reading error by cause at tt and ss_cold, and `doc/crossings.rst` gives the block benches at the
-crossings of the specification's ranges. `doc/design_review.rst` keeps the review findings and their state.
+crossings of the specification's ranges (`make crossings` on commit 498c3b6, schematic), where every block met
+its targets. At the fast hot crossings the OTAs' loop gain at 10 Hz reads only 8 to 34 dB, because the leakage
+of the off switches on the virtual grounds sets the feedback network's impedance at that frequency. `doc/design_review.rst` keeps the review findings and their state.
 
 The supply current at tt is about 226 uA: three OTAs of about 50 uA each, two quantizer comparators of about
 20 uA each at their 5 uA bias, two overload comparators, the bias and the buffered references (10 uA), and
