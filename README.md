@@ -75,7 +75,8 @@ loop of `doc/loop_choice.rst` (model, run by `make loop`) reads every waveform o
 specification's 0.2 % FS. The half of that budget planned for the ideal loop (0.1 % FS) is not met.
 Coherent squares at 500 Hz and 2 kHz read -0.087 % FS and +0.154 % FS at their worst draw.
 
-The bit-density miss at ss_cold is open: the divider at +0.5 reads +0.539 there. `doc/error_budget.rst`
+The bit-density miss at ss_cold is open. The divider at +0.5 reads +0.539 there, because v2 once crosses the
+overload threshold, which is only 0.62 V at 1.62 V (note "Rectifier mode in the divider at ss_cold"). `doc/error_budget.rst`
 splits the reading error by cause at tt and ss_cold, and `doc/crossings.rst` gives the block benches at the
 crossings of the specification's ranges (`make crossings` on commit 498c3b6, schematic), where every block met
 its targets. At the fast hot crossings the OTAs' loop gain at 10 Hz reads only 8 to 34 dB, because the leakage
