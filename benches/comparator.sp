@@ -72,18 +72,21 @@ let decision_ns = 1e9*decision
 let budget_ns = 1e9*budget
 let slack_ns = budget_ns - decision_ns
 
-* sign of d 300 ns after each decision
+* sign of d 300 ns after each decision, and still 100 ns before the next, since the latch holds it as charge
 let sign_ok = 1
 let sign_fine_ok = 1
 let cycle = 0
 foreach expect 1 0 1 0 1 0 1 0 1 0
   let sample = (cycle + 1)*period + 300n
+  let held = (cycle + 2)*period - 100n
   let level = half
+  let level_held = half
   meas tran level find v(d) at=$&sample
+  meas tran level_held find v(d) at=$&held
   if $expect = 1
-    let good = level gt high
+    let good = (level gt high)*(level_held gt high)
   else
-    let good = level lt low
+    let good = (level lt low)*(level_held lt low)
   end
   if cycle lt 8
     let sign_ok = sign_ok*good

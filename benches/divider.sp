@@ -53,12 +53,13 @@ cd2 d2 0 20f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(d1) v(d2) v(vdd) i(vsupply)
+* adder nodes at the comparators, for the count of decisions against their sign
+save v(d1) v(d2) v(vdd) i(vsupply) v(xdut.cmpap) v(xdut.cmpan) v(xdut.cmpbp) v(xdut.cmpbn)
 let period = 1/256e3
 let count = 512
 let stop = (count + 9.5)*period
 tran 100n $&stop 0 100n uic
-wrdata bits.txt v(d1) v(d2) v(vdd)
+wrdata bits.txt v(d1) v(d2) v(vdd) v(xdut.cmpap) v(xdut.cmpan) v(xdut.cmpbp) v(xdut.cmpbn)
 
 * supply current of the divider over the window
 let from = 8.5*period

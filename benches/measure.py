@@ -174,18 +174,43 @@ def sampled_density(t, d1, d2, supply, t0, period, cycles):
     return float(np.mean(np.where(levels > half, 1.0, -1.0)))
 
 
+def wrong_decisions(t, d1, d2, supply, adders, t0, period, cycles, margin, lead):
+    """Decisions whose bit goes against its adder's sign by more than margin, taken lead before the edge.
+
+    Copy A decides at the end of p1, a quarter period before d1 is sampled, and copy B at the end of p2."""
+    start = t0 + period * np.arange(cycles)
+    count = 0
+    for bits, positive, negative, offset in ((d1, adders[0], adders[1], 0.25), (d2, adders[2], adders[3], 0.75)):
+        sampled = start + offset * period
+        edge = sampled - 0.25 * period - lead
+        if edge.min() < t[0]:
+            raise ValueError(f"adder sample at {edge.min()} before the record starts at {t[0]}")
+        bit = np.interp(sampled, t, bits) > np.interp(sampled, t, supply) / 2
+        difference = np.interp(edge, t, positive) - np.interp(edge, t, negative)
+        count += int(np.sum((np.abs(difference) > margin) & ((difference > 0) != bit)))
+    return count
+
+
 def density_command(args):
     if len(args.file) != len(args.ideal):
         raise ValueError(f"{len(args.file)} records for {len(args.ideal)} ideal densities")
     labels = args.label or [str(index + 1) for index in range(len(args.file))]
     if len(labels) != len(args.file):
         raise ValueError(f"{len(labels)} labels for {len(args.file)} records")
+    adders = args.adder or []
+    if len(adders) not in (0, 4):
+        raise ValueError(f"--adder takes four columns (A+, A-, B+, B-), not {len(adders)}")
     errors = []
     for path, ideal, label in zip(args.file, args.ideal, labels):
-        columns = read_wrdata(run_file(path), ["time", args.d1, args.d2, args.supply])
+        columns = read_wrdata(run_file(path), ["time", args.d1, args.d2, args.supply, *adders])
         density = sampled_density(columns["time"], columns[args.d1], columns[args.d2], columns[args.supply],
                                   args.t0, args.period, args.cycles)
         print(f"density_{label} = {density:.6g}")
+        if adders:
+            wrong = wrong_decisions(columns["time"], columns[args.d1], columns[args.d2], columns[args.supply],
+                                    [columns[name] for name in adders], args.t0, args.period, args.cycles,
+                                    args.margin, args.lead)
+            print(f"wrong_decisions_{label} = {wrong}")
         errors.append(abs(density - ideal))
     return "density_error", max(errors)
 
@@ -244,6 +269,9 @@ def parser():
     density.add_argument("--d1", default="v(d1)")
     density.add_argument("--d2", default="v(d2)")
     density.add_argument("--supply", default="v(vdd)")
+    density.add_argument("--adder", nargs="+", help="adder nodes A+, A-, B+, B-: count the bits against their sign")
+    density.add_argument("--margin", type=float, default=0.002, help="adder difference in V below which a bit is not judged")
+    density.add_argument("--lead", type=float, default=2e-7, help="time before the deciding edge at which the adder is read")
     density.set_defaults(run=density_command)
 
     margin = commands.add_parser("margin", help="phase margin of an ac loop gain")

@@ -22,22 +22,25 @@ xm5 second first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=
 xm6 second nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsq second level vdd vss inv
 
+* dynamic master-slave latch: each stage holds its bit as charge for half a cycle, with no feedback
+* A static latch with feedback gates flipped its held bit when a coarse time step took a p2 edge (note
+* "Comparator decisions lost at the p2 edge"); a held charge has no second state to flip to.
+
 * master, open while clk is low
 xck clk clkb vdd vss inv
-xtm1 level master clkb clk vdd vss tgate
+xtm1n level clkb master vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtm1p level clk master vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* standard Vt at L 0.5 against the lvt switches' leakage, which lost a held bit within 2 us at ff_hot;
+* about 20 kOhm on at ss_cold, 2 ns into the 100 fF hold
 xim1 master masterb vdd vss inv
-xim2 masterb masterf vdd vss inv
-xtm2 masterf master clk clkb vdd vss tgate
 
 * slave, takes the decision as clk rises
-xts1 masterb slave clk clkb vdd vss tgate
+xts1n masterb clk slave vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xts1p masterb clkb slave vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xis1 slave slaveb vdd vss inv
-xis2 slaveb slavef vdd vss inv
-xts2 slavef slave clkb clk vdd vss tgate
 
-* latch node loads
-* 100 fF on each latch node keeps the state through a coarse time step at the clock edge,
-* where the latch otherwise settled at its metastable point or flipped in the converter runs.
+* hold capacitors
+* 100 fF holds a bit for 2 us: 1 nA of off-switch leakage would move it 20 mV, far from the inverter's trip point.
 cwm master vss 100f
 cwmb masterb vss 100f
 cws slave vss 100f

@@ -286,3 +286,27 @@ def test_density_needs_one_ideal_a_record():
     args = density_args(case("bits_three_quarters.txt"), case("bits_quarter.txt"), "--ideal", "0.5")
     with pytest.raises(ValueError):
         args.run(args)
+
+
+def test_density_counts_decisions_against_the_adder():
+    adders = ["--adder", "v(cmpap)", "v(cmpan)", "v(cmpbp)", "v(cmpbn)"]
+    args = density_args(case("bits_checked.txt"), "--ideal", "0.5", *adders, "--label", "pos")
+    assert args.run(args) == ("density_error", pytest.approx(0.0))
+
+
+def test_density_prints_the_wrong_decisions(capsys):
+    adders = ["--adder", "v(cmpap)", "v(cmpan)", "v(cmpbp)", "v(cmpbn)"]
+    args = density_args(case("bits_checked.txt"), "--ideal", "0.5", *adders, "--label", "pos")
+    args.run(args)
+    printed = capsys.readouterr().out
+    # one decision of copy A goes against 20 mV; copy B's against 1 mV is under the 2 mV margin
+    assert "wrong_decisions_pos = 1" in printed
+    args = density_args(case("bits_checked.txt"), "--ideal", "0.5", *adders, "--label", "pos", "--margin", "0.0005")
+    args.run(args)
+    assert "wrong_decisions_pos = 2" in capsys.readouterr().out
+
+
+def test_density_needs_four_adder_columns():
+    args = density_args(case("bits_checked.txt"), "--ideal", "0.5", "--adder", "v(cmpap)", "v(cmpan)")
+    with pytest.raises(ValueError):
+        args.run(args)

@@ -6,8 +6,10 @@ In the clean-clone CI run the divider at +0.5 read a density of +0.539 at ss_col
 
 ## Cause
 
-The divider entered rectifier mode in cycle 399 and spent about 40 cycles in it (7.7 % of the window), while the comparator decided on x alone. Before that, v2 reached 0.70 V differential. The detectors' threshold is 7/4 of VCM less VCMI, 0.385 VDD, so 0.62 V at 1.62 V. A DC ratio of 0.5 is a tonal input for the 1-bit loop, and with the dither its v2 excursions are larger than the crest grid's 0.48 V peak for AC inputs. The threshold was set from the bit-true loop at 0.69 V, the tt value, and the margin it left at 1.62 V was too small. This was read from a saved run of the +0.5 divider at ss_cold with the CI settings.
+The divider entered rectifier mode in cycle 399 and spent about 40 cycles in it (7.7 % of the window), while the comparator decided on x alone. Before that, v2 reached 0.70 V differential, above the detectors' threshold of 7/4 of VCM less VCMI, which is 0.62 V at 1.62 V. This was read from a saved run of the +0.5 divider at ss_cold with the CI settings.
+
+The first reading of it, that a DC ratio of 0.5 swings v2 that far as a tonal input with the dither, was wrong: the bit-true loop at the same ratio, y held at 0.2 V, peaks at 0.24 V over 200,000 steps. The large v2 came from comparator decisions that went against their adder's sign, which the note "Comparator decisions lost at the p2 edge" explains.
 
 ## Fix
 
-Not made yet. The threshold ratio must rise (9/4 gives 0.80 V at 1.62 V, within the int2 OTA's output range there) or the dither must be scaled down at large v2, and the bit-true loop's start-up and recovery cases must be rerun with the new threshold. The row stays listed until then.
+The comparator's latch is dynamic now (that note). The overload threshold stays at 7/4 of VCM less VCMI, since v2 at the DC ratio of 0.5 stays near 0.24 V once the decisions are right; a higher threshold was not needed.
