@@ -206,8 +206,10 @@ specification and the changed plan and a bit-true loop of its own.
      - int2 rescaled to 5 over 16 Cu, which keeps v2 under 0.48 V on the grid, and the threshold fixed at
        7/4 of VCM less VCMI (0.69 V at tt, 0.62 V at 1.62 V).
      - Loop choice: rectifier share 0 on every crest case at 200 mVrms (bit-true loop). Bench divider at
-       ss_cold: v2 reaches 0.70 V at a DC ratio of 0.5 and crosses the 0.62 V threshold of 1.62 V.
-     - fixed for the crest grid; open at ss_cold (note "Rectifier mode in the divider at ss_cold")
+       ss_cold read v2 at 0.70 V at a DC ratio of 0.5, over the 0.62 V threshold of 1.62 V, but from
+       comparator decisions lost in a static latch; with the dynamic latch the divider reads +0.500 and
+       -0.500 with no decision against its adder at every corner, and the bit-true loop peaks at 0.24 V there.
+     - fixed (notes "Rectifier mode in the divider at ss_cold", "Comparator decisions lost at the p2 edge")
    * - DR19
      - cM in whole units leaves up to 0.25 % in y, the whole systematic gain budget.
      - medium

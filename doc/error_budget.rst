@@ -2,7 +2,8 @@ Reading error budget
 ====================
 
 The converter's reading error at 100 mVrms splits into the causes below. The whole converter's readings come
-from bench converter in the clean-clone CI run of commit 795bbf2 (schematic). Each figure is worked out from a
+from bench converter run with ``signoff run`` on commit 4bec831 (schematic, dynamic comparator latch), which the
+clean-clone CI run repeats. Each figure is worked out from a
 block run of the schematic (the OTA benches, the y-side estimate of divider_sc) or from the capacitor counts,
 and the remainder against the whole converter's reading is the part that no block run here isolates.
 The Python model takes these figures once it exists.
@@ -17,8 +18,9 @@ y-side parasitic of the reference plates                 divider_sc estimate    
 pin-side plate of the IDCT sets, +Cpb/(2 CI)             filter_sc wire estimate     +0.16 %     +0.14 %
 cM of 119 units against K cL_eff of 118.9                unit counts                 +0.04 %     +0.04 %
 sum of the causes above                                                              +0.18 %     +0.16 %
-reading of the whole converter                           converter                   -0.37 %     -0.82 %
-remainder: switch charge injection and what else                                     -0.55 %     -0.98 %
+solver tolerance: CI settings against reltol 1e-4        converter, 128-cycle pair   -0.60 %     not run
+reading of the whole converter                           converter                   -0.40 %     -0.35 %
+remainder: switch charge injection and what else                                     +0.02 %     -0.51 %
 =======================================================  ==========================  ==========  ==========
 
 The loop gains at 10 Hz are 68.2 dB (tt) and 69.9 dB (ss_cold) for the filter OTA and 68.5 dB and 69.8 dB for
@@ -36,5 +38,14 @@ The dither capacitors take 4 (1 - 4/48) units from the pins, which cM counts too
 The pin-side plate of each IDCT set carries 20 fF of wire estimate and about 5 fF of junctions of its two switches, so the
 filter gain rises by Cpb/CI and the reading by half of it.
 
+The solver's share comes from one pair of converter runs over the same 128 cycles at tt, at the CI settings
+(reltol 2e-3, trtol 20) and at reltol 1e-4 (note "The CI solver settings read the converter about 0.6 % low");
+the bit-true loop's spread over such windows is 0.06 %, so the pair measures the solver, not the bit sequence.
+No such pair was run at ss_cold, so its remainder still holds the solver's share. With it, the tt remainder is
++0.02 %, within what the pair resolves.
+
 The remainder is the part that this budget does not explain. Charge injection of the steered switches and of
-the choppers is its likely main part, but no block run here measures it, so the remainder is not attributed.
+the choppers is its likely main part at ss_cold, but no block run here measures it, so the remainder is not
+attributed. Until commit 4bec831 the comparators' static latches lost some decisions at the p2 edge under the CI
+settings (note "Comparator decisions lost at the p2 edge"), and the readings then were -0.37 % at tt and
+-0.82 % at ss_cold; the dynamic latch makes no decision against its adder's sign in the divider bench.

@@ -52,15 +52,16 @@ clk --> clockgen: p1 p1d p2 p2d, chopping clock at fs/2      ibias --> bias --> 
 
 Figures come from schematic simulations with junction areas and estimated wire loads, at the corners tt
 (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high) and ff_hot (ff, 1.98 V, 70 C, res and cap low).
-Each transistor figure is from `bash .ci/run` (which runs `signoff run signoff/trms.toml`) in a clean clone
-of commit 795bbf2, and names its bench.
+Each transistor figure is from `signoff run` of the configuration in `signoff/trms.toml` on commit 4bec831
+(the clean-clone CI run of the later commit repeats it; see Run time), and names its bench.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| reading_tt, reading (implied rms at 100 mVrms, 512 cycles) | within 1 % | -0.37 % | -0.82 % | -0.74 % | schematic, bench converter |
-| power (512 cycles) | at most 470 uW | 407 uW | (356 uW) | (472 uW) | schematic, bench converter; only tt is a row |
+| reading_tt, reading (implied rms at 100 mVrms, 512 cycles) | within 1 % | -0.40 % | -0.35 % | -0.72 % | schematic, bench converter |
+| power (512 cycles) | at most 470 uW | 407 uW | (356 uW) | (471 uW) | schematic, bench converter; only tt is a row |
 | startup (drive ratio, worst of 10 and 200 mVrms, 256 cycles; 10 mVrms is the worse) | at least 0.5 | 0.794 | 0.901 | 0.838 | schematic, bench startup |
-| bit_density (divider at +0.5 and -0.5, 512 cycles) | at most 0.01 | 0.0020 | 0.039 (missed) | 0.000 | schematic, bench divider; the row asks for the extracted core |
+| bit_density (divider at +0.5 and -0.5, 512 cycles) | at most 0.01 | 0.000 | 0.000 | 0.000 | schematic, bench divider (no decision against its adder's sign at any corner); the row asks for the extracted core |
+| startup_mismatch (the project's own row: drive ratio at 10 mVrms, 128 cycles, six samples of the kit's mismatch) | at least 0.5 | 0.098 (missed; 3 of 6 under 0.5) | not run | not run | schematic, bench startup_mismatch; the offsets of each sample are in note "Start-up at 10 mVrms fails in half the mismatch samples" |
 | int1_phase_margin, lower of both copies | at least 60 deg | 83.6 | 79.0 | 94.6 | schematic, bench ota_int1 |
 | int2_phase_margin | at least 60 deg | 92.5 | 104.9 | 95.7 | schematic, bench ota_int2 |
 | filter_phase_margin | at least 60 deg | 78.6 | 87.1 | 93.4 | schematic, bench ota_filter |
@@ -75,12 +76,16 @@ loop of `doc/loop_choice.rst` (model, run by `make loop`) reads every waveform o
 specification's 0.2 % FS. The half of that budget planned for the ideal loop (0.1 % FS) is not met.
 Coherent squares at 500 Hz and 2 kHz read -0.087 % FS and +0.154 % FS at their worst draw.
 
-The bit-density miss at ss_cold is open. The divider at +0.5 reads +0.539 there, because v2 once crosses the
-overload threshold, which is only 0.62 V at 1.62 V (note "Rectifier mode in the divider at ss_cold"). `doc/error_budget.rst`
-splits the reading error by cause at tt and ss_cold, and `doc/crossings.rst` gives the block benches at the
-crossings of the specification's ranges (`make crossings` on commit 498c3b6, schematic), where every block met
+The bit-density miss at ss_cold of the first double-sampled cut came from comparator decisions lost in a
+static latch at the p2 edge under the CI solver settings; the latch is dynamic now and the divider reads
++0.500 and -0.500 at every corner (note "Comparator decisions lost at the p2 edge"). The start-up with the
+kit's mismatch misses in three of six samples at tt and its cause is open. One converter run at reltol 1e-4
+read 0.60 % higher than the CI settings over the same 128 cycles (note "The CI solver settings read the
+converter about 0.6 % low"). The page "Reading error budget"
+splits the reading error by cause at tt and ss_cold, and the page "Crossing runs" gives the block benches at the
+crossings of the specification's ranges (`make crossings` on commit 4bec831, schematic), where every block met
 its targets. At the fast hot crossings the OTAs' loop gain at 10 Hz reads only 8 to 34 dB, because the leakage
-of the off switches on the virtual grounds sets the feedback network's impedance at that frequency. `doc/design_review.rst` keeps the review findings and their state.
+of the off switches on the virtual grounds sets the feedback network's impedance at that frequency. The page "Design review" keeps the review findings and their state.
 
 The supply current at tt is about 226 uA: three OTAs of about 50 uA each, two quantizer comparators of about
 20 uA each at their 5 uA bias, two overload comparators, the bias and the buffered references (10 uA), and

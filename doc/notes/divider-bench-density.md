@@ -25,6 +25,6 @@ At ss_cold the overload detectors, which are the same comparator cell, fired fal
 
 ## Fix
 
-Each latch node of the comparator (master, its complement, slave and its complement) carries a 100 fF load. The load gives the node enough charge to keep its state through a coarse step. With 20 fF the double-sampled converter still lost a repeated 1 of comparator B at a p2b edge (its input at +12.8 mV), and without any load comparator B sat at its metastable point from the first p2 on. With 100 fF, the decisions of both comparators in a start-up run and in a converter run at tt matched the sign of their adder nodes at the end of every phase (checked on saved waveforms, see the README). The divider testbench also takes one divider a run, so that the two ratios run side by side.
+Each latch node of the comparator (master, its complement, slave and its complement) carries a 100 fF load. The load gives the node enough charge to keep its state through a coarse step. With 20 fF the double-sampled converter still lost a repeated 1 of comparator B at a p2b edge (its input at +12.8 mV), and without any load comparator B sat at its metastable point from the first p2 on. With 100 fF, the decisions of both comparators in a start-up run and in a converter run at tt matched the sign of their adder nodes at the end of every phase (checked on saved waveforms). The divider testbench also takes one divider a run, so that the two ratios run side by side.
 
-A self-check of the bits inside the divider testbench, and a latch clocked from non-overlapping phases, are not built.
+The loads made the lost decisions rarer but not impossible: at ss_cold the divider still lost 7 of about 790 clear decisions over 512 cycles, and the latch is dynamic now (note "Comparator decisions lost at the p2 edge"). The divider testbench counts the bits against their adder's sign since then; a latch clocked from non-overlapping phases is not built.

@@ -12,4 +12,4 @@ The first reading of it, that a DC ratio of 0.5 swings v2 that far as a tonal in
 
 ## Fix
 
-The comparator's latch is dynamic now (that note). The overload threshold stays at 7/4 of VCM less VCMI, since v2 at the DC ratio of 0.5 stays near 0.24 V once the decisions are right; a higher threshold was not needed.
+The comparator's latch is dynamic now (that note). The overload threshold stays at 7/4 of VCM less VCMI, since with the decisions right v2 at the DC ratio of 0.5 peaked at 0.21 V in a 64-cycle run at ss_cold (and at 0.24 V in the bit-true loop), and the divider then read +0.500 and -0.500 at every corner over 512 cycles; a higher threshold was not needed.

@@ -1,0 +1,20 @@
+# The CI solver settings read the converter about 0.6 % low
+
+## Symptom
+
+The converter's reading was checked once against a run at reltol 1e-4, as the kit notes ask. Over the same window, 16 cycles of pre-roll and then 128 cycles (half a period of the 1 kHz input, so the window's rms is the sine's), at tt on the schematic with the dynamic comparator latch:
+
+| settings | reading error over the 128 cycles | wall time |
+|---|---|---|
+| CI: .option klu method=gear reltol=2e-3 trtol=20 | +0.217 % | 299 s (alone) |
+| reltol=1e-4, trtol=20, otherwise the same | +0.818 % | 4921 s (with 13 other ngspice on 8 cores) |
+
+The tight run reads 0.60 % higher. Both were run with `signoff sim` from a private configuration (decks build/rt/conv128_loose.sp and conv128_r4.sp, made from benches/converter.sp with a shorter tran and power window).
+
+## Cause
+
+Not quantisation: in the bit-true loop at 100 mVrms, 196 windows of 128 cycles read with a standard deviation of 0.060 % (extremes -0.17 % and +0.19 %), ten times less than the difference. So the loose tolerance itself moves the charge sums: most likely the charge of the switch edges and of the choppers, which the coarse steps integrate with a relative error near reltol. A 16-cycle run at reltol 1e-4 with the default trtol took 12 minutes before it was stopped, and one with trtol=20 took 931 s under load against about 50 s for the CI settings, so a 512-cycle run at reltol 1e-4 (about 3 hours alone) was not made.
+
+## Fix
+
+None in the circuit. The reading rows are judged with the CI settings, whose -0.40 %, -0.35 % and -0.72 % at tt, ss_cold and ff_hot (512 cycles) include this bias; were the bias the same at every corner and over 512 cycles, the tight readings would lie near +0.20 %, +0.25 % and -0.12 %, inside the same limit. That extrapolation is not measured. The page "Reading error budget" names this share.
