@@ -93,22 +93,23 @@ the clock generator, the dither register and the switch drivers.
 
 ## Run time
 
-`make test` took 2803 s (47 minutes) on 8 cores in that run, and signoff printed SIGNOFF OPEN: 11 of 17
-spec items passed, both planted faults were caught, and every open item is in `signoff/pending`. The 93
-pytest cases passed. The wall time of each bench run, as `benches/walltime.py` printed it:
+`bash .ci/run` in a clean clone of commit b23bcad (empty HOME) exited 0: `make test` took 2478 s (41 minutes) on
+8 cores, signoff printed SIGNOFF OPEN with 12 of 18 spec items passed, both planted faults caught and every
+open item in `signoff/pending`, and the 96 pytest cases passed. The wall time of each bench run, as
+`benches/walltime.py` printed it:
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| converter (one ngspice) | 2481 s | 2394 s | 2464 s |
-| divider (two ngspice side by side) | 2510 s | 2237 s | 2355 s |
-| startup (two ngspice side by side) | 1595 s | 1308 s | 1038 s |
-| ota_int1, ota_int2, ota_filter | 69 to 136 s | 83 to 146 s | 89 to 133 s |
-| prbs | 124 s | 118 s | 100 s |
+| converter (one ngspice) | 1949 s | 1905 s | 2027 s |
+| divider (two ngspice side by side) | 1810 s | 1592 s | 1687 s |
+| startup (two ngspice side by side) | 1073 s | 871 s | 1015 s |
+| startup_mismatch, six samples at tt | 317 to 510 s | | |
+| ota_int1, ota_int2, ota_filter | 77 to 148 s | 83 to 128 s | 92 to 141 s |
+| prbs | 58 s | 56 s | 62 s |
 
-The sum of the wall times is 19,723 s (329 minutes), and the divider and startup runs use two cores each,
-so a machine with 2 cores would need well over the CI budget. Up to 13 ngspice processes of CI and three
-design runs at the lowest priority shared the 8 cores, so each long run took longer than alone. `make timing`
-measured 3.1 s a cycle at tt for the converter on its own.
+The sum of the wall times is 17,557 s (293 minutes), and the divider and startup runs use two cores each,
+so a machine with 2 cores would need well over the CI budget. `make timing` measured 3.1 s a cycle at tt
+for the converter on its own.
 
 ## Running it
 
