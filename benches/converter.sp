@@ -24,22 +24,8 @@ vrst rst 0 pwl(0 {vdd} {8/fs} {vdd} {8/fs+5n} 0)
 xdut inp inn avgp avgn clk rst ibias d vdd 0 trms
 cd d 0 100f
 
-* charge meters on the converter's zero-volt probes, 1 V per pC, differential
-fdacp 0 qdac v.xdut.vqdacp 1
-fdacn qdac 0 v.xdut.vqdacn 1
-cqdac qdac 0 1p
-rqdac qdac 0 1e15
-frefp 0 qref v.xdut.vqrefp 1
-frefn qref 0 v.xdut.vqrefn 1
-cqref qref 0 1p
-rqref qref 0 1e15
-
-* averaging capacitor, bond wires and pads
-lbondp avgp padp 2n
-lbondn avgn padn 2n
-cpadp padp 0 1p
-cpadn padn 0 1p
-cavg padp padn 16.4n
+* charge meters on the converter's probes, bond wires, pads and the 16.4 nF averaging capacitor
+.include benches/averaging_pins.inc
 
 * preset to the expected reading
 .ic v(padp)={vdd/2+rms/2} v(padn)={vdd/2-rms/2} v(avgp)={vdd/2+rms/2} v(avgn)={vdd/2-rms/2}

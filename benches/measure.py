@@ -161,33 +161,39 @@ def settle_command(args):
     return "settle_pct", max(errors)
 
 
-def sampled_density(t, d1, d2, supply, t0, period, cycles):
-    """Mean of the bits as used: d1 in the middle of the next p2, d2 in the middle of the next p1."""
+def decision_samples(t0, period, cycles):
+    """Times at which the bits are used, d1 in the middle of the next p2 and d2 in the middle of the next p1.
+
+    Copy A decides a quarter period before its d1 sample (end of p1), copy B before its d2 sample (end of p2)."""
     if cycles < 1 or period <= 0:
         raise ValueError("need at least one cycle of positive period")
     start = t0 + period * np.arange(cycles)
-    times = np.concatenate((start + 0.25 * period, start + 0.75 * period))
+    return start + 0.25 * period, start + 0.75 * period
+
+
+def bits_at(t, d, supply, times):
     if times.min() < t[0] or times.max() > t[-1]:
         raise ValueError(f"samples from {times.min()} to {times.max()} outside the record [{t[0]}, {t[-1]}]")
-    levels = np.concatenate((np.interp(times[:cycles], t, d1), np.interp(times[cycles:], t, d2)))
-    half = np.interp(times, t, supply) / 2
-    return float(np.mean(np.where(levels > half, 1.0, -1.0)))
+    return np.interp(times, t, d) > np.interp(times, t, supply) / 2
+
+
+def sampled_density(t, d1, d2, supply, t0, period, cycles):
+    """Mean of the bits as used."""
+    first, second = decision_samples(t0, period, cycles)
+    bits = np.concatenate((bits_at(t, d1, supply, first), bits_at(t, d2, supply, second)))
+    return float(np.mean(np.where(bits, 1.0, -1.0)))
 
 
 def wrong_decisions(t, d1, d2, supply, adders, t0, period, cycles, margin, lead):
-    """Decisions whose bit goes against its adder's sign by more than margin, taken lead before the edge.
-
-    Copy A decides at the end of p1, a quarter period before d1 is sampled, and copy B at the end of p2."""
-    start = t0 + period * np.arange(cycles)
+    """Decisions whose bit goes against its adder's sign by more than margin, the adder read lead before the edge."""
     count = 0
-    for bits, positive, negative, offset in ((d1, adders[0], adders[1], 0.25), (d2, adders[2], adders[3], 0.75)):
-        sampled = start + offset * period
+    for bits, positive, negative, sampled in zip((d1, d2), adders[0::2], adders[1::2],
+                                                 decision_samples(t0, period, cycles)):
         edge = sampled - 0.25 * period - lead
         if edge.min() < t[0]:
             raise ValueError(f"adder sample at {edge.min()} before the record starts at {t[0]}")
-        bit = np.interp(sampled, t, bits) > np.interp(sampled, t, supply) / 2
         difference = np.interp(edge, t, positive) - np.interp(edge, t, negative)
-        count += int(np.sum((np.abs(difference) > margin) & ((difference > 0) != bit)))
+        count += int(np.sum((np.abs(difference) > margin) & ((difference > 0) != bits_at(t, bits, supply, sampled))))
     return count
 
 
