@@ -35,7 +35,7 @@ tables:
 	$(PYTHON) tables/gmid.py --out tables/data
 	$(PYTHON) tables/gmid.py --summary tables/data
 
-# bit-true loop sweep behind doc/loop_choice.rst
+# crest grid, attempts and sensitivity of the bit-true loop behind doc/loop_choice.rst (about 9 minutes on 8 cores)
 loop:
 	$(PYTHON) model/loop_choice.py
 

@@ -94,9 +94,9 @@ xsb14 rbn vcm p1d p1db vdd 0 tgate
 xsb15 rbrn vcmi p2 0 nswitch
 xsb16 rbrn vgn p1 0 nswitch
 
-* integrating capacitors, 30 units a side
-xcip on vgp sky130_fd_pr__cap_mim_m3_1 w=10 l=75
-xcin op vgn sky130_fd_pr__cap_mim_m3_1 w=10 l=75
+* integrating capacitors, 34 units a side
+xcip on vgp sky130_fd_pr__cap_mim_m3_1 w=10 l=85
+xcin op vgn sky130_fd_pr__cap_mim_m3_1 w=10 l=85
 
 * chopped OTA, loop broken at its input for the loop gain
 vinjp vgpa vgp dc 0 ac 0.5
@@ -105,7 +105,8 @@ xchin vgpa vgna ap an ch chb vdd 0 chopper
 xota ap an bp bn vcm ib1 p1 p1b p2 p2b 0 vdd 0 ota
 xchout bp bn op on ch chb vdd 0 chopper
 
-* next stage, int2 input and adder of the copy that samples, 15 units a side each phase
+* next stage, int2 input and adder of the copy that samples, 15 units a side each phase:
+* int2's 2 units and the adder's 17 in series with its other 55 (13)
 xlp lp lrp sky130_fd_pr__cap_mim_m3_1 w=10 l=37.5
 xln ln lrn sky130_fd_pr__cap_mim_m3_1 w=10 l=37.5
 xs17 lp op p1d p1db vdd 0 tgate

@@ -43,9 +43,9 @@ rp2db p2dbs p2db 100
 vsp sp 0 pwl(0 {vdd/2} {warm/fs} {vdd/2} {warm/fs+edge} {vdd/2-v1/2})
 vsn sn 0 pwl(0 {vdd/2} {warm/fs} {vdd/2} {warm/fs+edge} {vdd/2+v1/2})
 
-* copy A input branch, 5 units a side, samples in p1
-xcsp cp crp sky130_fd_pr__cap_mim_m3_1 w=10 l=12.5
-xcsn cn crn sky130_fd_pr__cap_mim_m3_1 w=10 l=12.5
+* copy A input branch, 2 units a side, samples in p1
+xcsp cp crp sky130_fd_pr__cap_mim_m3_1 w=5 l=10
+xcsn cn crn sky130_fd_pr__cap_mim_m3_1 w=5 l=10
 xs1 cp sp p1d p1db vdd 0 tgate
 xs2 cp vcm p2d p2db vdd 0 tgate
 xs3 crp vcmi p1 0 nswitch
@@ -56,8 +56,8 @@ xs7 crn vcmi p1 0 nswitch
 xs8 crn vgn p2 0 nswitch
 
 * copy B input branch, samples in p2
-xcsbp cbp cbrp sky130_fd_pr__cap_mim_m3_1 w=10 l=12.5
-xcsbn cbn cbrn sky130_fd_pr__cap_mim_m3_1 w=10 l=12.5
+xcsbp cbp cbrp sky130_fd_pr__cap_mim_m3_1 w=5 l=10
+xcsbn cbn cbrn sky130_fd_pr__cap_mim_m3_1 w=5 l=10
 xsb1 cbp sp p2d p2db vdd 0 tgate
 xsb2 cbp vcm p1d p1db vdd 0 tgate
 xsb3 cbrp vcmi p2 0 nswitch
@@ -67,22 +67,23 @@ xsb6 cbn vcm p1d p1db vdd 0 tgate
 xsb7 cbrn vcmi p2 0 nswitch
 xsb8 cbrn vgn p1 0 nswitch
 
-* integrating capacitors, 16 units a side
-xcip on vgp sky130_fd_pr__cap_mim_m3_1 w=10 l=40
-xcin op vgn sky130_fd_pr__cap_mim_m3_1 w=10 l=40
+* integrating capacitors, 11 units a side
+xcip on vgp sky130_fd_pr__cap_mim_m3_1 w=10 l=27.5
+xcin op vgn sky130_fd_pr__cap_mim_m3_1 w=10 l=27.5
 
 * OTA, loop broken at its input for the loop gain
 vinjp vgpa vgp dc 0 ac 0.5
 vinjn vgna vgn dc 0 ac -0.5
 xota vgpa vgna op on vcm ib2 p1 p1b p2 p2b 0 vdd 0 ota
 
-* adder A in p1 and adder B in p2, 24 units in series with 24, overload detectors in p2, 8 units a side
-xlp lp vcm sky130_fd_pr__cap_mim_m3_1 w=10 l=30
-xln ln vcm sky130_fd_pr__cap_mim_m3_1 w=10 l=30
+* adder A in p1 and adder B in p2, 46 units in series with 26 (16.6 units), overload detectors in p2,
+* 8 units a side
+xlp lp vcm sky130_fd_pr__cap_mim_m3_1 w=10 l=41.5
+xln ln vcm sky130_fd_pr__cap_mim_m3_1 w=10 l=41.5
 xs9 lp op p1d p1db vdd 0 tgate
 xs10 ln on p1d p1db vdd 0 tgate
-xlbp lbp vcm sky130_fd_pr__cap_mim_m3_1 w=10 l=30
-xlbn lbn vcm sky130_fd_pr__cap_mim_m3_1 w=10 l=30
+xlbp lbp vcm sky130_fd_pr__cap_mim_m3_1 w=10 l=41.5
+xlbn lbn vcm sky130_fd_pr__cap_mim_m3_1 w=10 l=41.5
 xs13 lbp op p2d p2db vdd 0 tgate
 xs14 lbn on p2d p2db vdd 0 tgate
 xop ovp vcm sky130_fd_pr__cap_mim_m3_1 w=10 l=20

@@ -158,7 +158,8 @@ xsr1bn4 r1bnb vg1p t1n vss nswitch
 cwr1bnb r1bnb vss 5f
 
 * int1 integrating, shared by both copies
-* 30 units, a1 of 2/15 keeps v1 near 0.27 V a side with the dither
+* 34 units: a1 of 2/17 keeps v1 under 0.28 V a side with crest-factor-3 pulses and the dither;
+* v1's adder weight of 17 keeps a1*w1 of the NTF (loop model, doc/loop_choice.rst)
 xci1p0 o1n vg1p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xci1p1 o1n vg1p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xci1p2 o1n vg1p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -189,6 +190,10 @@ xci1p26 o1n vg1p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xci1p27 o1n vg1p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xci1p28 o1n vg1p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xci1p29 o1n vg1p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xci1p30 o1n vg1p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xci1p31 o1n vg1p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xci1p32 o1n vg1p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xci1p33 o1n vg1p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xci1n0 o1p vg1n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xci1n1 o1p vg1n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xci1n2 o1p vg1n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -219,14 +224,15 @@ xci1n26 o1p vg1n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xci1n27 o1p vg1n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xci1n28 o1p vg1n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xci1n29 o1p vg1n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xci1n30 o1p vg1n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xci1n31 o1p vg1n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xci1n32 o1p vg1n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xci1n33 o1p vg1n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * int2 input, copies A and B
-* 5 units, a2 of 5/16 with the 16 integrating units
+* 2 units, a2 of 2/11 with the 11 integrating units: v2 near 0.25 V a side at full scale
 xcs2ap0 s2apl s2apr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcs2ap1 s2apl s2apr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcs2ap2 s2apl s2apr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcs2ap3 s2apl s2apr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcs2ap4 s2apl s2apr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xss2ap0 s2apl o1n p1d p1db vdd vss tgate
 xss2ap1 s2apr vcmi p1 vss nswitch
 xss2ap2 s2apl vcm p2d p2db vdd vss tgate
@@ -234,9 +240,6 @@ xss2ap3 s2apr vg2p p2 vss nswitch
 cws2apr s2apr vss 5f
 xcs2an0 s2anl s2anr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcs2an1 s2anl s2anr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcs2an2 s2anl s2anr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcs2an3 s2anl s2anr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcs2an4 s2anl s2anr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xss2an0 s2anl o1p p1d p1db vdd vss tgate
 xss2an1 s2anr vcmi p1 vss nswitch
 xss2an2 s2anl vcm p2d p2db vdd vss tgate
@@ -245,9 +248,6 @@ cws2anr s2anr vss 5f
 
 xcs2bp0 s2bpl s2bpr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcs2bp1 s2bpl s2bpr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcs2bp2 s2bpl s2bpr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcs2bp3 s2bpl s2bpr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcs2bp4 s2bpl s2bpr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xss2bp0 s2bpl o1n p2d p2db vdd vss tgate
 xss2bp1 s2bpr vcmi p2 vss nswitch
 xss2bp2 s2bpl vcm p1d p1db vdd vss tgate
@@ -255,9 +255,6 @@ xss2bp3 s2bpr vg2p p1 vss nswitch
 cws2bpr s2bpr vss 5f
 xcs2bn0 s2bnl s2bnr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcs2bn1 s2bnl s2bnr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcs2bn2 s2bnl s2bnr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcs2bn3 s2bnl s2bnr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcs2bn4 s2bnl s2bnr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xss2bn0 s2bnl o1p p2d p2db vdd vss tgate
 xss2bn1 s2bnr vcmi p2 vss nswitch
 xss2bn2 s2bnl vcm p1d p1db vdd vss tgate
@@ -265,7 +262,7 @@ xss2bn3 s2bnr vg2n p1 vss nswitch
 cws2bnr s2bnr vss 5f
 
 * int2 integrating, shared
-* 16 units, v2 near 0.24 V a side at full scale
+* 11 units: a2 of 2/11, and v2's adder weight of 46 keeps a1*a2*w2 of the NTF
 xci2p0 o2n vg2p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xci2p1 o2n vg2p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xci2p2 o2n vg2p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -277,11 +274,6 @@ xci2p7 o2n vg2p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xci2p8 o2n vg2p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xci2p9 o2n vg2p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xci2p10 o2n vg2p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xci2p11 o2n vg2p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xci2p12 o2n vg2p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xci2p13 o2n vg2p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xci2p14 o2n vg2p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xci2p15 o2n vg2p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xci2n0 o2p vg2n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xci2n1 o2p vg2n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xci2n2 o2p vg2n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -293,11 +285,6 @@ xci2n7 o2p vg2n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xci2n8 o2p vg2n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xci2n9 o2p vg2n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xci2n10 o2p vg2n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xci2n11 o2p vg2n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xci2n12 o2p vg2n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xci2n13 o2p vg2n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xci2n14 o2p vg2n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xci2n15 o2p vg2n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * integrator reset
 xsrst0 vg1p vcmi rs vss nswitch
@@ -308,7 +295,8 @@ xsrst4 o1p o1n rs rsb vdd vss tgate
 xsrst5 o2p o2n rs rsb vdd vss tgate
 
 * feed-forward adder A, tracks in p1 and resets in p2
-* x:v1:v2 = 3:15:24 and a dither Cd of 4 units, from the bit-true loop study
+* x:v1:v2 = 3:17:46 and a dither Cd of 4 units, from the crest grid of the loop model:
+* x to v1 and x to Cd null the coherent square's and the 30 kHz shapes' bias, v2's 46 keeps the NTF
 * The v1, v2 and dither plates share one node that rect disconnects, so d = sign(x) there.
 xazerop cmpap vcm p2 p2b vdd vss tgate
 xcaaxp0 aaxp cmpap sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -333,6 +321,8 @@ xcaavp11 aavp aapg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcaavp12 aavp aapg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcaavp13 aavp aapg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcaavp14 aavp aapg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcaavp15 aavp aapg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcaavp16 aavp aapg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xsaavp0 aavp o1p p1d p1db vdd vss tgate
 xsaavp1 aavp vcm p2 p2b vdd vss tgate
 xcaawp0 aawp aapg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -359,6 +349,28 @@ xcaawp20 aawp aapg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcaawp21 aawp aapg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcaawp22 aawp aapg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcaawp23 aawp aapg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcaawp24 aawp aapg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcaawp25 aawp aapg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcaawp26 aawp aapg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcaawp27 aawp aapg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcaawp28 aawp aapg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcaawp29 aawp aapg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcaawp30 aawp aapg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcaawp31 aawp aapg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcaawp32 aawp aapg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcaawp33 aawp aapg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcaawp34 aawp aapg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcaawp35 aawp aapg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcaawp36 aawp aapg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcaawp37 aawp aapg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcaawp38 aawp aapg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcaawp39 aawp aapg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcaawp40 aawp aapg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcaawp41 aawp aapg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcaawp42 aawp aapg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcaawp43 aawp aapg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcaawp44 aawp aapg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcaawp45 aawp aapg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xsaawp0 aawp o2p p1d p1db vdd vss tgate
 xsaawp1 aawp vcm p2 p2b vdd vss tgate
 xcaadp0 aadp aapg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -393,6 +405,8 @@ xcaavn11 aavn aang sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcaavn12 aavn aang sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcaavn13 aavn aang sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcaavn14 aavn aang sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcaavn15 aavn aang sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcaavn16 aavn aang sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xsaavn0 aavn o1n p1d p1db vdd vss tgate
 xsaavn1 aavn vcm p2 p2b vdd vss tgate
 xcaawn0 aawn aang sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -419,6 +433,28 @@ xcaawn20 aawn aang sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcaawn21 aawn aang sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcaawn22 aawn aang sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcaawn23 aawn aang sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcaawn24 aawn aang sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcaawn25 aawn aang sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcaawn26 aawn aang sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcaawn27 aawn aang sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcaawn28 aawn aang sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcaawn29 aawn aang sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcaawn30 aawn aang sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcaawn31 aawn aang sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcaawn32 aawn aang sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcaawn33 aawn aang sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcaawn34 aawn aang sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcaawn35 aawn aang sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcaawn36 aawn aang sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcaawn37 aawn aang sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcaawn38 aawn aang sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcaawn39 aawn aang sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcaawn40 aawn aang sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcaawn41 aawn aang sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcaawn42 aawn aang sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcaawn43 aawn aang sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcaawn44 aawn aang sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcaawn45 aawn aang sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xsaawn0 aawn o2n p1d p1db vdd vss tgate
 xsaawn1 aawn vcm p2 p2b vdd vss tgate
 xcaadn0 aadn aang sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -455,6 +491,8 @@ xcabvp11 abvp abpg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcabvp12 abvp abpg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcabvp13 abvp abpg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcabvp14 abvp abpg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcabvp15 abvp abpg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcabvp16 abvp abpg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xsabvp0 abvp o1p p2d p2db vdd vss tgate
 xsabvp1 abvp vcm p1 p1b vdd vss tgate
 xcabwp0 abwp abpg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -481,6 +519,28 @@ xcabwp20 abwp abpg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcabwp21 abwp abpg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcabwp22 abwp abpg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcabwp23 abwp abpg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcabwp24 abwp abpg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcabwp25 abwp abpg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcabwp26 abwp abpg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcabwp27 abwp abpg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcabwp28 abwp abpg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcabwp29 abwp abpg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcabwp30 abwp abpg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcabwp31 abwp abpg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcabwp32 abwp abpg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcabwp33 abwp abpg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcabwp34 abwp abpg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcabwp35 abwp abpg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcabwp36 abwp abpg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcabwp37 abwp abpg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcabwp38 abwp abpg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcabwp39 abwp abpg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcabwp40 abwp abpg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcabwp41 abwp abpg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcabwp42 abwp abpg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcabwp43 abwp abpg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcabwp44 abwp abpg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcabwp45 abwp abpg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xsabwp0 abwp o2p p2d p2db vdd vss tgate
 xsabwp1 abwp vcm p1 p1b vdd vss tgate
 xcabdp0 abdp abpg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -515,6 +575,8 @@ xcabvn11 abvn abng sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcabvn12 abvn abng sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcabvn13 abvn abng sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcabvn14 abvn abng sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcabvn15 abvn abng sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcabvn16 abvn abng sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xsabvn0 abvn o1n p2d p2db vdd vss tgate
 xsabvn1 abvn vcm p1 p1b vdd vss tgate
 xcabwn0 abwn abng sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -541,6 +603,28 @@ xcabwn20 abwn abng sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcabwn21 abwn abng sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcabwn22 abwn abng sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcabwn23 abwn abng sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcabwn24 abwn abng sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcabwn25 abwn abng sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcabwn26 abwn abng sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcabwn27 abwn abng sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcabwn28 abwn abng sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcabwn29 abwn abng sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcabwn30 abwn abng sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcabwn31 abwn abng sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcabwn32 abwn abng sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcabwn33 abwn abng sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcabwn34 abwn abng sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcabwn35 abwn abng sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcabwn36 abwn abng sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcabwn37 abwn abng sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcabwn38 abwn abng sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcabwn39 abwn abng sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcabwn40 abwn abng sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcabwn41 abwn abng sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcabwn42 abwn abng sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcabwn43 abwn abng sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcabwn44 abwn abng sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcabwn45 abwn abng sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xsabwn0 abwn o2n p2d p2db vdd vss tgate
 xsabwn1 abwn vcm p1 p1b vdd vss tgate
 xcabdn0 abdn abng sky130_fd_pr__cap_mim_m3_1 w=5 l=5

@@ -4,7 +4,8 @@
 
 * DAC copy A, inp, samples in p1
 xcmap0 mapl mapr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* 119 units, K times cL_eff: 20 reference units, 3.67 of the dither capacitor and the y-side wiring
+* 119 units, K times cL_eff: 20 reference units, 3.78 of the dither capacitor (4 units less its share
+* of the 72-unit adder) and the y-side wiring
 xcmap1 mapl mapr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcmap2 mapl mapr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcmap3 mapl mapr sky130_fd_pr__cap_mim_m3_1 w=5 l=5

@@ -4,6 +4,7 @@ Design review
 The plan was reviewed before any design work, and a second review of the plan followed later.
 The change to a double-sampled loop was reviewed twice more: once before it was planned in detail
 (DR11 to DR15), and once against the changed plan and its transistor build plan (DR16 to DR23).
+The double-sampled cut on transistors was reviewed against the specification and the plan (DR24 to DR37).
 Each row gives the failing case, its severity, the fix or the reason for none, the test or run that covers it,
 and its state in this cut. Figures name their source: the bit-true loop (model/loop.py),
 or a schematic run of the benches named in signoff/trms.toml.
@@ -156,10 +157,11 @@ specification and the changed plan and a bit-true loop of its own.
        the square read up to +0.42 % FS in the review's check.
      - high
      - A binary dither of Cd = 4 Cu in each adder, sampling +y or -y by a 15-stage LFSR (x^15 + x^14 + 1,
-       stage 15 for copy A, stage 14 for copy B), seeded by rst; adder rescaled to 3:15:24 against it.
-     - Loop choice: 20 mismatch draws of the coherent square and pulses, 8 phases, 1.024 s. Worst
-       +0.135 % FS (bit-true loop). Bench prbs checks the register from rst at every corner.
-     - fixed in the loop and the circuit; the model's crest row waits for the model
+       stage 15 for copy A, stage 14 for copy B), seeded by rst; adder rescaled to 3:15:24 against it,
+       and to 3:17:46 with the integrators scaled down by the crest grid (DR25).
+     - Loop choice: 20 mismatch draws of every coherent shape, 4 phases, 4 start states, 4 s windows.
+       Worst +0.225 % FS (bit-true loop). Bench prbs checks the register from rst at every corner.
+     - fixed in the loop and the circuit; the draws read over the limit (DR25)
    * - DR12
      - The gain's mismatch share with 0.56 % a unit breaks the 0.5 % row.
      - checked
@@ -201,15 +203,17 @@ specification and the changed plan and a bit-true loop of its own.
      - The dither capacitors take Cd*y from the averaging pins every half cycle, whatever the bit, and that
        charge never reaches int1, so the reading falls by sqrt(20/(20 + Cd)).
      - high
-     - Cd counted in cL_eff: 20 reference units plus 4 (1 - 4/48) of the dither, so cM is 119 units a copy.
+     - Cd counted in cL_eff: 20 reference units plus 4 (1 - 4/72) of the dither with the adder of DR25,
+       so cM is 119 units a copy.
      - Bench converter, row reading at every corner. The drawn core's cL_eff row must take all the charge.
      - fixed in filter_sc
    * - DR18
      - With the dither, v2 reaches 0.61 V at the pulse, so a threshold at the swing limit enters rectifier
        mode at full scale.
      - medium
-     - int2 rescaled to 5 over 16 Cu, which keeps v2 under 0.48 V on the grid, and the threshold fixed at
-       7/4 of VCM less VCMI (0.69 V at tt, 0.62 V at 1.62 V).
+     - int2 rescaled to 5 over 16 Cu, and to 2 over 11 Cu by the crest grid (DR25), which keeps v2 at
+       0.50 V on the fair grid, and the threshold fixed at 7/4 of VCM less VCMI (0.69 V at tt, 0.62 V at
+       1.62 V).
      - Loop choice: rectifier share 0 on every crest case at 200 mVrms (bit-true loop). Bench divider at
        ss_cold read v2 at 0.70 V at a DC ratio of 0.5, over the 0.62 V threshold of 1.62 V, but from
        comparator decisions lost in a static latch; with the dynamic latch the divider reads +0.500 and
@@ -256,3 +260,140 @@ of the multiplicand, the comparator's deadline of at least 15 ns, charge conserv
 the gaps, the two-set CMFB, chopping once a cycle, about 201 uA of supply current, the LFSR's period of 32767
 cycles against a coherent 1 kHz input, and its only lock-up state, which rst excludes.
 
+Review of the double-sampled cut
+--------------------------------
+
+The double-sampled converter on transistors (schematic, every block) was reviewed against the specification
+and the plan by reading its netlists, benches, notes and error budget, by bit-true runs of the loop on cases
+that it was not tuned on, and by short block runs. The plan carries the fixes. The crest grid's work changed
+the loop's coefficients (int1 over 34 Cu, int2 2 over 11 Cu, adder 3:17:46, Cd 4 Cu) but not its architecture:
+the order, the adder, the dither's source and the overload path stay, so no further review was held for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 28 20 15
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - DR24
+     - The converter bench's window ends at 22.5 degrees of the sine, so both ends hold int1's unconverted
+       charge weighted by x: 512 cycles read with a standard deviation of about 0.15 %, and the solver share
+       of the error budget lies within it.
+     - high
+     - Windows that end on zero crossings (or the end terms taken out), the solver pair repeated on them at
+       every corner, and an ff_hot column in the budget.
+     - The converter bench on zero-crossing windows and the solver ladder at every corner.
+     - open: the exact reading and the solver ladder
+   * - DR25
+     - The crest grid read one 1.024 s window, a clipped sine of crest factor 1.13, one crest-factor-3
+       pulse and phases half a sample apart; other pulses and tones read outside 0.2 % FS.
+     - high
+     - The grid of the plan's Verification: triangle, square, the clipped sine, the truncated sine of crest
+       factor 2.41, four crest-factor-3 pulse trains sharp and through a 30 kHz pole, five levels, 1 kHz
+       and six tones over 990 to 1010 Hz, four phases over one sample, four dither start states, 4 s windows
+       with their halves, 20 draws coherent and 5 at the two worst tones. Three attempts on the dither, the
+       adder and the integrators (note "Crest grid attempts").
+     - Loop choice (make loop, bit-true loop): matched worst +0.150 % FS (doublet, 200 mVrms,
+       1000.06 Hz), +0.225 % FS over the coherent draws (doublet), halves up to 0.31 % FS.
+     - grid fixed; the 0.1 % FS target and, over the draws, the 0.2 % FS limit are missed, and
+       crest_deviation stays pending
+   * - DR26
+     - The drawn core's extraction loads vg1p with 545 fF (212 fF to o1n) and the reference plates with
+       31 to 33 fF besides 17 to 18.5 fF between their plates, so K cL_eff is about 123 units against the
+       DAC's 119 and the reading would fall by about 1.7 %.
+     - high
+     - cM from the core's cL_eff row, the loop's coefficients from the extracted loads, int1's bench
+       loaded with them.
+     - The core's own row at every corner; the reading and bit_density on the extracted core.
+     - open: the drawn core in the divider
+   * - DR27
+     - The OTAs' CMFB refresh switches are minimum NMOS devices, about 240 MOhm at 1.08 V at ss_cold, so
+       the common mode follows the signal at large swing (the filter OTA climbed to +21 mV at 200 mVrms).
+     - high
+     - Transmission gates where a switched node can rise above about 0.6 V; a common-mode loop bench.
+     - The OTA benches with the common-mode margin and the common mode at full swing, every corner.
+     - open: the review's repairs to the circuit
+   * - DR28
+     - The chopping clock toggles inside p1, so copy B's transfer starts with the chopper reversing and
+       settles to 0.021 % at ss_cold against the reported 0.0074 %.
+     - medium
+     - The toggle moved into the non-overlap gap, or the settling rows taken on the worse copy with the
+       chopper running.
+     - The settling rows of int1 and the filter OTA on both copies.
+     - open: the review's repairs to the circuit
+   * - DR29
+     - The overload threshold is 7/4 (VCM - VCMI), 0.385 VDD, while the loop study took 0.69 V at
+       every corner.
+     - medium
+     - The loop model takes each corner's threshold from the vref bench: 0.693 V at tt, 0.634 V at
+       ss_cold, 0.760 V at ff_hot. The new scaling keeps v2 at 0.50 V on the whole grid.
+     - Loop choice, section Overload threshold at the corners: rectifier share 0 at every corner; start-up
+       and recovery at each corner's threshold (bit-true loop).
+     - fixed in the loop model; the model's rows wait for the model
+   * - DR30
+     - The loop model took 100 DAC units and 20 reference units against the circuit's 119, 20, the
+       dither's load and the wiring; the averaging corner and the ripple differed by about 16 %.
+     - low
+     - The loop model carries 119 DAC units and the dither's load with its adder term,
+       Cd (y - s u) a transfer; the reference load is 23.78 Cu and the corner 6.26 Hz (5.92 Hz from the
+       5 % step). Copy B's bit being copy A's next bit adds a load that reads 0.18 % low
+       (note "Crest grid attempts").
+     - Loop choice, section Averaging corner and settling; tests/test_loop.py on the dither's charge. The
+       comparison with the transistor start-up waits for the model.
+     - fixed in the loop model
+   * - DR31
+     - The comparator's second stage is a dynamic register that does not regenerate, and no bench gives
+       the smallest input decided in time at ss_cold.
+     - medium
+     - A comparator bench for the smallest input decided in time and the hysteresis at every corner; a
+       regenerative latch if that input exceeds a tenth of the step at 10 mVrms.
+     - The comparator bench at every corner.
+     - open: the review's repairs to the circuit
+   * - DR32
+     - The long benches run at reltol 2e-3 and trtol 20, and twice a bistable node flipped inside one
+       coarse step and the circuit was changed for it.
+     - medium
+     - A solver ladder with trtol 7 and trap, and a check that no latch changes state between clock edges.
+     - The ladder's table at every corner.
+     - open: the exact reading and the solver ladder
+   * - DR33
+     - The MIM's low corner falls on ff_hot, which already reads lowest; with cM = 123 ff_hot would read
+       about -1.0 %.
+     - high
+     - Each reference plate's fixed load held to about 30 fF; the budget by corner with its capacitor
+       corner; cM set to centre the corners.
+     - The error budget by corner and the reading at every corner on the extracted core.
+     - open: the drawn core and the error budget
+   * - DR34
+     - The fair grid and the model's samples do not fit CI's 75 minutes on 8 cores.
+     - high
+     - CI takes the crest row at 200 mVrms on every shape, tone, phase and draw, with matched runs at the
+       lower levels; the whole grid is the make loop target with recorded results.
+     - make loop took 500 s on 8 workers for 43,800 rows of 4 s; CI's wall time in the README.
+     - open: the model
+   * - DR35
+     - A solver ladder on 128-cycle closed-loop windows cannot resolve 0.1 %.
+     - medium
+     - The settings compared on the packets bench; closed-loop runs count wrong decisions only.
+     - The ladder's table in the note on solver tolerance.
+     - open: the exact reading and the solver ladder
+   * - DR36
+     - The loop was chosen on the schematic's coefficients; the first drawing's 212 fF across int1's
+       capacitor lowers its coefficient by about 12 %.
+     - medium
+     - The loop checked over int1's coefficient down to 15 % less and each adder weight 3 % either way.
+     - Loop choice, section Sensitivity to the drawing: +0.137 to +0.199 % FS over int1's coefficient,
+       +0.157 to +0.202 % FS over the adder's weights, v2 up to 0.58 V (bit-true loop). The run on the
+       extracted coefficients comes with the drawn core.
+     - fixed for the schematic; open for the extraction
+   * - DR37
+     - 2 kHz tones were inside the crest row.
+     - medium
+     - The row at 1 kHz and 990 to 1010 Hz; 500 Hz and 2 kHz printed beside it.
+     - Loop choice, section Beside the row: +0.102 % FS at 500 Hz, +0.324 % FS at 2 kHz (bit-true loop).
+       The datasheet states them.
+     - fixed in the loop study; the datasheet is not written

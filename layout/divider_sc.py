@@ -83,7 +83,8 @@ def fam(top_net):
 
 def build():
     ports, caps, switches = parse(NETLIST)
-    # ---- MIM array: 22 x 20 inner units (436 used, 4 spare) in a dummy ring, families kept together
+    # ---- MIM array: 20 x 22 inner units (438 used with int1's input cells, 2 spare) in a dummy ring,
+    # 22 x 24 with it, families kept together
     # (spread=False: fewer tracks a channel), the dummy net tied to vss ----
     ref = {(t, b): n for (t, b), n in caps.items() if t in REF_ORDER}
     # the main array's assignment is dealt with the input branches still in it (so that the other
@@ -92,11 +93,11 @@ def build():
     counts = {f"{t}__{b}": n for (t, b), n in sorted(main.items())}
     nets = {f"{t}__{b}": (t, b) for (t, b) in main}
     families = {k: fam(t) for k, (t, _) in nets.items()}
-    assignment = mim.common_centroid(counts, rows=20, cols=18, spread=False, families=families, verbose=False)
+    assignment = mim.common_centroid(counts, rows=20, cols=22, spread=False, families=families, verbose=False)
     moved = {f"{t}__{b}" for (t, b) in ref}
     assignment = [[None if cell in moved else cell for cell in row] for row in assignment]
     nets = {k: v for k, v in nets.items() if k not in moved}
-    arr, info = mim.array(22, 20, assignment, nets=nets, dummy="vss", name="divider_mim")
+    arr, info = mim.array(22, 24, assignment, nets=nets, dummy="vss", name="divider_mim")
     top = gdstk.Cell("divider_sc")
     top.add(gdstk.Reference(arr))
     (ax0, ay0), (ax1, ay1) = info["bbox"]

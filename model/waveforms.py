@@ -1,119 +1,140 @@
 """Test waveforms sampled against the converter clock."""
 import functools
 
+import numba
 import numpy as np
 
 CLOCK = 256e3
 SAMPLE_RATE = 2 * CLOCK
-PHASES = 16
+PHASES = 4
 FREQUENCY = 1e3
-PULSE_DUTY = 0.1
 CLIP_LEVEL = 0.5
+TRUNCATED_CREST = 2.41
 EDGE_CORNER = 30e3
-SHAPES = ("sine", "triangle", "square", "clipped", "pulse", "pulse_30k")
-FINE_POINTS = 1 << 20
+FINE_POINTS = 1 << 18
+
+# crest-factor-3 pulse trains, zero mean: high for one duty, low for the next, zero after;
+# the free duty of each is solved so that the crest factor is 3 with sharp edges and through the pole
+PULSES = {
+    "pulse": lambda duty: (duty, 1 - duty, 1.0),
+    "pulse_neg": lambda duty: (duty, 1 - duty, -1.0),
+    "pulse_8": lambda duty: (duty, 2.5 * duty, 1.0),
+    "doublet": lambda duty: (duty / 2, duty / 2, 1.0),
+}
+CREST = 3.0
+SHARP = ("square", "truncated") + tuple(PULSES)
+SHAPES = ("sine", "triangle", "clipped") + tuple(
+    name for sharp in SHARP for name in (sharp, sharp + "_30k"))
 
 
-def sine(fraction, frequency=FREQUENCY):
+def sine(fraction):
     return np.sin(2 * np.pi * fraction)
 
 
-def triangle(fraction, frequency=FREQUENCY):
+def triangle(fraction):
     return 1 - 4 * np.abs(np.mod(fraction + 0.25, 1.0) - 0.5)
 
 
-def square(fraction, frequency=FREQUENCY):
+def square(fraction):
     return np.where(np.mod(fraction, 1.0) < 0.5, 1.0, -1.0)
 
 
-def clipped(fraction, frequency=FREQUENCY):
-    return np.clip(np.sin(2 * np.pi * fraction), -CLIP_LEVEL, CLIP_LEVEL)
-
-
-def pulse(fraction, frequency=FREQUENCY):
-    # zero mean, crest factor 3 at 10 % duty
-    return np.where(np.mod(fraction, 1.0) < PULSE_DUTY, 1 - PULSE_DUTY, -PULSE_DUTY)
-
-
-def pulse_30k(fraction, frequency=FREQUENCY):
-    # periodic steady state of the pulse through a one-pole
-    tau = 1 / (2 * np.pi * EDGE_CORNER)
-    period = 1 / frequency
-    high, low = 1 - PULSE_DUTY, -PULSE_DUTY
-    decay_high = np.exp(-PULSE_DUTY * period / tau)
-    decay_low = np.exp(-(1 - PULSE_DUTY) * period / tau)
-    start = (low + (high - low) * decay_low - high * decay_high * decay_low) / (1 - decay_high * decay_low)
-    end_high = high + (start - high) * decay_high
-
-    time = np.mod(fraction, 1.0) * period
-    in_high = time < PULSE_DUTY * period
-    rising = high + (start - high) * np.exp(-time / tau)
-    falling = low + (end_high - low) * np.exp(-(time - PULSE_DUTY * period) / tau)
-    return np.where(in_high, rising, falling)
-
-
-SHAPE_FUNCTIONS = {
-    "sine": sine,
-    "triangle": triangle,
-    "square": square,
-    "clipped": clipped,
-    "pulse": pulse,
-    "pulse_30k": pulse_30k,
-}
-
-
-def fine_grid():
-    return (np.arange(FINE_POINTS) + 0.5) / FINE_POINTS
-
-
-EXACT_RMS = {
-    "sine": np.sqrt(0.5),
-    "triangle": np.sqrt(1 / 3),
-    "square": 1.0,
-    "pulse": np.sqrt(PULSE_DUTY * (1 - PULSE_DUTY)),
-}
+def clipped(fraction):
+    return np.clip(sine(fraction), -CLIP_LEVEL, CLIP_LEVEL)
 
 
 @functools.lru_cache(maxsize=None)
-def shape_rms(name, frequency=FREQUENCY):
-    if name in EXACT_RMS:
-        return float(EXACT_RMS[name])
-    return float(np.sqrt(np.mean(SHAPE_FUNCTIONS[name](fine_grid(), frequency) ** 2)))
+def firing_angle(crest=TRUNCATED_CREST):
+    """Angle in each half period before which the truncated sine is zero, for the given crest factor."""
+    low, high = np.pi / 2, np.pi
+    for _ in range(60):
+        angle = (low + high) / 2
+        mean_square = ((np.pi - angle) / 2 + np.sin(2 * angle) / 4) / np.pi
+        if np.sin(angle) / np.sqrt(mean_square) < crest:
+            low = angle
+        else:
+            high = angle
+    return (low + high) / 2
 
 
-def sample_times(count, phase=0, phases=PHASES, rate=SAMPLE_RATE, start=0):
-    # phase in steps of one clock period over phases
-    return (start + np.arange(count) + phase / phases * rate / CLOCK) / rate
+def truncated(fraction):
+    # sine switched on at the firing angle of each half period, as by a phase-controlled switch
+    angle = np.mod(fraction, 0.5) * 2 * np.pi
+    return np.where(angle >= firing_angle(), sine(fraction), 0.0)
 
 
-def waveform(name, rms, count, phase=0, frequency=FREQUENCY, noise_rms=0.0, seed=0, rate=SAMPLE_RATE,
-             phases=PHASES, start=0):
-    if name not in SHAPE_FUNCTIONS:
+def pulse_train(high, low, polarity):
+    def shape(fraction):
+        place = np.mod(fraction, 1.0)
+        values = np.where(place < high, 1.0, np.where(place < high + low, -high / low, 0.0))
+        return polarity * values
+    return shape
+
+
+SHARP_FUNCTIONS = {"sine": sine, "triangle": triangle, "square": square, "clipped": clipped, "truncated": truncated}
+
+
+def through_pole(values, frequency, corner=EDGE_CORNER):
+    """Periodic steady state of one period of values through a one-pole low-pass."""
+    harmonics = np.fft.rfftfreq(values.size, 1.0 / values.size) * frequency
+    return np.fft.irfft(np.fft.rfft(values) / (1 + 1j * harmonics / corner), values.size)
+
+
+def fine_period(base, filtered, frequency, duty=None):
+    fraction = (np.arange(FINE_POINTS) + 0.5) / FINE_POINTS
+    values = pulse_train(*PULSES[base](duty))(fraction) if base in PULSES else SHARP_FUNCTIONS[base](fraction)
+    if filtered:
+        values = through_pole(values, frequency)
+    values = values - values.mean()
+    return values / np.sqrt(np.mean(values ** 2))
+
+
+def solve_duty(base, filtered, frequency):
+    """Duty of the pulse train whose fine-grid crest factor is 3; it falls as the duty grows."""
+    low, high = 0.02, 0.3
+    for _ in range(40):
+        duty = (low + high) / 2
+        if np.max(np.abs(fine_period(base, filtered, frequency, duty))) > CREST:
+            low = duty
+        else:
+            high = duty
+    return (low + high) / 2
+
+
+@functools.lru_cache(maxsize=None)
+def table(name, frequency=FREQUENCY):
+    """One period of the shape on a fine grid, scaled to unit rms."""
+    if name not in SHAPES:
         raise ValueError(f"unknown waveform {name!r}")
-    fraction = sample_times(count, phase, phases, rate, start) * frequency
-    values = SHAPE_FUNCTIONS[name](fraction, frequency) * (rms / shape_rms(name, frequency))
-
-    if noise_rms > 0:
-        values = values + np.random.default_rng(seed).normal(0.0, noise_rms, count)
-    return values
+    filtered = name.endswith("_30k")
+    base = name[:-4] if filtered else name
+    duty = solve_duty(base, filtered, frequency) if base in PULSES else None
+    return fine_period(base, filtered, frequency, duty)
 
 
-def batch(cases, count, phases, rate=SAMPLE_RATE, start=0):
-    """Rows of samples for cases of (name, rms, frequency, phase), grouped by shape."""
-    values = np.empty((len(cases), count))
-    steps = start + np.arange(count)
-    for name in {case[0] for case in cases}:
-        if name not in SHAPE_FUNCTIONS:
-            raise ValueError(f"unknown waveform {name!r}")
-        rows = [i for i, case in enumerate(cases) if case[0] == name]
-        rms = np.array([cases[i][1] for i in rows])[:, None]
-        frequency = np.array([cases[i][2] for i in rows])[:, None]
-        offset = np.array([cases[i][3] for i in rows])[:, None] / phases * rate / CLOCK
-        scale = rms / np.array([[shape_rms(name, float(f))] for f in frequency[:, 0]])
-        values[rows] = SHAPE_FUNCTIONS[name]((steps + offset) / rate * frequency, frequency) * scale
-    return values
+@numba.njit(inline="always")
+def sample(values, fraction):
+    """Linear interpolation of one period of values, point i at the fraction (i + 0.5) / size."""
+    place = (fraction - np.floor(fraction)) * values.size - 0.5
+    index = int(np.floor(place))
+    return values[index % values.size] + (values[(index + 1) % values.size] - values[index % values.size]) * (
+        place - index)
 
 
-def crest_factor(name, frequency=FREQUENCY):
-    peak = np.max(np.abs(SHAPE_FUNCTIONS[name](fine_grid(), frequency)))
-    return float(peak / shape_rms(name, frequency))
+@numba.njit
+def sample_rows(tables, shape, level, cycles_per_step, offset, start, count, out):
+    for r in range(out.shape[0]):
+        for j in range(count):
+            out[r, j] = level[r] * sample(tables[shape[r]], (start + j + offset[r]) * cycles_per_step[r])
+
+
+def waveform(name, rms, count, phase=0, frequency=FREQUENCY, rate=SAMPLE_RATE, phases=PHASES, start=0):
+    """count samples of the shape at rms, the phase stepping by a fraction of one sample over phases."""
+    values = np.empty((1, count))
+    sample_rows(table(name, frequency)[None, :], np.zeros(1, dtype=np.int64), np.array([rms], dtype=float),
+                np.array([frequency / rate]), np.array([phase / phases]), start, count, values)
+    return values[0]
+
+
+def crest_factor(samples):
+    return float(np.max(np.abs(samples)) / np.sqrt(np.mean(np.square(samples))))

@@ -25,7 +25,7 @@ and the datasheet are not built yet (see `signoff/pending`).
 inp/inn --+-> int1 (chopped OTA) --> int2 (OTA) --+                                  |
           |      ^  -K*y*d, copies A and B        |                                  |
           |      |                                +--> adders A, B (x:v1:v2:dither   |
-          +------|----------------------------------->  = 3:15:24:4) --> comparators A, B --> d1, d2
+          +------|----------------------------------->  = 3:17:46:4) --> comparators A, B --> d1, d2
           |      |                                +--> overload detectors --> rectifier hold
           |      +-- reference capacitors, 20 units a side a copy, sample y from avgp/avgn
           |                                         prbs (x^15 + x^14 + 1) --> dither selects
@@ -72,10 +72,13 @@ Each transistor figure is from the clean-clone CI runs (`signoff run` of the con
 | prbs_sequence (the project's own row) | 0 wrong bits | 0 | 0 | 0 | schematic, bench prbs, 80 bits from rst |
 
 The model rows wait for the Python model and stand in `signoff/pending`. For the crest row, the bit-true
-loop of `doc/loop_choice.rst` (model, run by `make loop`) reads every waveform of the crest grid within
-+0.132 % FS of the sine reading with matched copies and within +0.135 % FS over 20 mismatch draws, against the
-specification's 0.2 % FS. The half of that budget planned for the ideal loop (0.1 % FS) is not met.
-Coherent squares at 500 Hz and 2 kHz read -0.087 % FS and +0.154 % FS at their worst draw.
+loop of `doc/loop_choice.rst` (run by `make loop`) reads the crest grid of the plan (triangle, square,
+clipped and truncated sines, four crest-factor-3 pulse trains sharp and through a 30 kHz pole, 10 to
+200 mVrms, 1 kHz and six tones over 990 to 1010 Hz, four phases, four dither start states, 4 s windows)
+within +0.150 % FS of the sine reading with matched copies, and within +0.225 % FS over 20 mismatch draws of
+the coherent cases, against the specification's 0.2 % FS; the halves of a window differ by up to 0.31 % FS.
+The 0.1 % FS planned for the ideal loop is not met after three recorded attempts (note "Crest grid attempts").
+Beside the row, the same waveforms at 500 Hz and 2 kHz read up to +0.102 % FS and +0.324 % FS.
 
 The bit-density miss at ss_cold of the first double-sampled cut came from comparator decisions lost in a
 static latch at the p2 edge under the CI solver settings; the latch is dynamic now and the divider reads
@@ -98,7 +101,7 @@ the clock generator, the dither register and the switch drivers.
 
 ## Drawn core
 
-`layout/divider_sc.py` draws divider_sc with gdstk (`make layout`; 436 x 629 um): one common-centroid array
+`layout/divider_sc.py` draws divider_sc with gdstk (`make layout`; 436 x 713 um): one common-centroid array
 of the integrators' other branches and the adders (5 um MIM units in a ring of dummies, copies A and B
 interleaved) under a row of the 126 switch leaves of `layout/leaves.py` with a channel of straight met3
 tracks on each side, and beside the row an array of int1's reference and input units alone, one column a
