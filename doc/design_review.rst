@@ -180,8 +180,8 @@ specification and the changed plan and a bit-true loop of its own.
      - make timing runs 16 cycles first. The startup and divider benches run their two cases side by side
        through benches/parallel.py, and only the charge meters and pins are saved.
      - CI prints the wall time of every bench run and their sum (benches/walltime.py). The clean-clone
-       CI run of commit 34fa9e0 took 41 minutes for make test on 8 cores, and the bench runs summed to
-       296 minutes of wall time.
+       CI run of commit a7a2948 took 41 minutes for make test on 8 cores, and the bench runs summed to
+       284 minutes of wall time.
      - fixed for 8 cores; a 2-core machine would need several hours
    * - DR15
      - A 3 % parasitic share on the y side spreads the gain by 0.19 % over the MIM corners.

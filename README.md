@@ -52,24 +52,30 @@ clk --> clockgen: p1 p1d p2 p2d, chopping clock at fs/2      ibias --> bias --> 
 
 Figures come from schematic simulations with junction areas and estimated wire loads, at the corners tt
 (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high) and ff_hot (ff, 1.98 V, 70 C, res and cap low).
-Each transistor figure is from the clean-clone CI runs (`signoff run` of the configuration in
-`signoff/trms.toml`) on commits 983f67e and 34fa9e0, which gave the same figures (see Run time), and names its bench.
+Each transistor figure is from the clean-clone CI run (`signoff run` of the configuration in
+`signoff/trms.toml`) on commit a7a2948, the loop of the crest grid (see Run time), and names its bench.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| reading_tt, reading (implied rms at 100 mVrms, 512 cycles) | within 1 % | -0.30 % | -0.32 % | -0.69 % | schematic, bench converter |
-| power (512 cycles) | at most 470 uW | 407 uW | (356 uW) | (471 uW) | schematic, bench converter; only tt is a row |
-| startup (drive ratio, worst of 10 and 200 mVrms, 256 cycles; 10 mVrms is the worse) | at least 0.5 | 0.795 | 0.904 | 0.772 | schematic, bench startup |
+| reading_tt, reading (implied rms at 100 mVrms, 512 cycles) | within 1 % | -0.44 % | -0.44 % | -0.81 % | schematic, bench converter |
+| power (512 cycles) | at most 470 uW | 407 uW | (356 uW) | (472 uW) | schematic, bench converter; only tt is a row |
+| startup (drive ratio, worst of 10 and 200 mVrms, 256 cycles) | at least 0.5 | 0.887 | 0.570 | 0.801 | schematic, bench startup |
 | bit_density (divider at +0.5 and -0.5, 512 cycles) | at most 0.01 | 0.000 | 0.000 | 0.002 | schematic, bench divider (no decision against its adder's sign at any corner; at ff_hot one bit of 1024 off -0.5); the row asks for the extracted core |
-| startup_mismatch (the project's own row: drive ratio at 10 mVrms, 128 cycles, six samples of the kit's mismatch) | at least 0.5 | 0.642 (six samples from 0.642 to 0.806) | not run | not run | schematic, bench startup_mismatch; the offsets of each sample are in note "Integrator reset and chopping clock at start-up" |
+| startup_mismatch (the project's own row: drive ratio at 10 mVrms, 128 cycles, six samples of the kit's mismatch) | at least 0.5 | 0.629 (six samples from 0.629 to 0.760) | not run | not run | schematic, bench startup_mismatch; the offsets of each sample are in note "Integrator reset and chopping clock at start-up" |
 | chop_mismatch (the project's own row: the chopping clock toggles in every period under the converter's solver settings, 30 samples of the kit's mismatch) | 1 in every sample | 1 in all 30 | not run | not run | schematic, bench chopclock |
-| int1_phase_margin, lower of both copies | at least 60 deg | 83.6 | 79.0 | 94.6 | schematic, bench ota_int1 |
-| int2_phase_margin | at least 60 deg | 92.5 | 104.9 | 95.7 | schematic, bench ota_int2 |
+| int1_phase_margin, lower of both copies | at least 60 deg | 82.6 | 77.9 | 94.1 | schematic, bench ota_int1 |
+| int2_phase_margin | at least 60 deg | 93.3 | 105.4 | 98.8 | schematic, bench ota_int2 |
 | filter_phase_margin | at least 60 deg | 78.6 | 86.6 | 93.4 | schematic, bench ota_filter |
-| int1_settling, full-scale step | at most 0.05 % | 0.0020 % | 0.0074 % | 0.0032 % | schematic, bench ota_int1 |
-| int2_settling | at most 0.05 % | 0.0010 % | 0.0051 % | 0.0046 % | schematic, bench ota_int2 |
+| int1_settling, full-scale step | at most 0.05 % | 0.0020 % | 0.0035 % | 0.0011 % | schematic, bench ota_int1 |
+| int2_settling | at most 0.05 % | 0.0051 % | 0.0013 % | 0.0088 % | schematic, bench ota_int2 |
 | filter_settling | at most 0.05 % | 0.0044 % | 0.014 % | 0.0032 % | schematic, bench ota_filter |
 | prbs_sequence (the project's own row) | 0 wrong bits | 0 | 0 | 0 | schematic, bench prbs, 80 bits from rst |
+
+Against the previous loop (run of commit 34fa9e0) the reading fell by 0.12 to 0.14 % at every corner. The
+bit-true loop shows the cause: copy B's dither bit is copy A's next bit, so the dither takes a little more
+charge from the averaging pins than Cd (1 - Cd/total), and the sine reads 0.18 % lower than with an
+independent register for copy B (note "Crest grid attempts"); the final cM takes it in. The start-up drive
+ratio at ss_cold fell from 0.904 to 0.570, still above its 0.5.
 
 The model rows wait for the Python model and stand in `signoff/pending`. For the crest row, the bit-true
 loop of `doc/loop_choice.rst` (run by `make loop`) reads the crest grid of the plan (triangle, square,
@@ -116,27 +122,27 @@ with its wire estimates, and the bit-density row is not yet taken on the extract
 
 ## Run time
 
-`bash .ci/run` in a clean clone of commit 34fa9e0 (empty HOME) exited 0 after 2472 s: `make test` took 2463 s
+`bash .ci/run` in a clean clone of commit a7a2948 (empty HOME) exited 0 after 2459 s: `make test` took 2447 s
 (41 minutes) on 8 cores. signoff printed SIGNOFF OPEN for divider_sc (DRC, LVS and extraction passed; its
 own row is open) and for trms (14 of 19 spec items passed, both planted faults caught), with every open item in
-`signoff/pending`, and the 98 pytest cases passed. Its transistor figures equal those of the run of commit
-983f67e, on which the Results table was first made. The wall time of each bench run, as `benches/walltime.py`
+`signoff/pending`, and the 130 pytest cases passed. The wall time of each bench run, as `benches/walltime.py`
 printed it:
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| converter (one ngspice) | 1978 s | 1898 s | 1977 s |
-| divider (two ngspice side by side) | 1986 s | 1766 s | 1844 s |
-| startup (two ngspice side by side) | 1242 s | 1084 s | 756 s |
-| startup_mismatch, six samples at tt | 249 to 435 s | | |
-| chopclock, 30 samples at tt | 3 to 4 s | | |
-| ota_int1, ota_int2, ota_filter | 113 to 154 s | 107 to 152 s | 88 to 147 s |
-| prbs | 50 s | 46 s | 51 s |
+| converter (one ngspice) | 1967 s | 1801 s | 1887 s |
+| divider (two ngspice side by side) | 1745 s | 1637 s | 1628 s |
+| startup (two ngspice side by side) | 1047 s | 974 s | 830 s |
+| startup_mismatch, six samples at tt | 361 to 445 s | | |
+| chopclock, 30 samples at tt | 3 to 5 s | | |
+| ota_int1, ota_int2, ota_filter | 69 to 112 s | 76 to 108 s | 67 to 118 s |
+| prbs | 60 s | 56 s | 53 s |
 
-The sum of the wall times is 17,777 s (296 minutes), and the divider and startup runs use two cores each,
+The sum of the wall times is 17,029 s (284 minutes), and the divider and startup runs use two cores each,
 so a machine with 2 cores would need well over the CI budget. `make timing` measured 3.1 s a cycle at tt
-for the converter on its own. The packets bench (about 3 minutes a corner) is run with `signoff sim`, since
-no row reads it (page "Reading error budget").
+for the converter on its own (commit 34fa9e0). The packets bench (about 3 minutes a corner) is run with
+`signoff sim`, since no row reads it (page "Reading error budget"). `make loop`, outside CI, took 500 s on
+8 cores for the 43,800 rows of the crest grid.
 
 ## Running it
 
