@@ -373,7 +373,7 @@ the order, the adder, the dither's source and the overload path stay, so no furt
      - high
      - CI takes the crest row at 200 mVrms on every shape, tone, phase and draw, with matched runs at the
        lower levels; the whole grid is the make loop target with recorded results.
-     - make loop took 500 s on 8 workers for 43,800 rows of 4 s; CI's wall time in the README.
+     - make loop took 530 s on 8 workers for 42,120 rows of 4 s; CI's wall time in the README.
      - open: the model
    * - DR35
      - A solver ladder on 128-cycle closed-loop windows cannot resolve 0.1 %.

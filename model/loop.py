@@ -117,14 +117,16 @@ def lfsr_stage(stage, cycles, feedback="x^15 + x^14 + 1"):
 @functools.lru_cache(maxsize=None)
 def dither_sequence(source, taps, copies, hold=1):
     """Dither sign of every step over one period of the source, and the steps per register cycle."""
+    cycles = np.arange(LFSR_PERIOD)
     if source == "slow":
-        return np.repeat(2 * lfsr_stage(taps[0], np.arange(LFSR_PERIOD)).astype(np.int8) - 1, hold), hold
-    feedbacks = list(FEEDBACK) if source == "registers" else [next(iter(FEEDBACK))] * copies
+        return np.repeat(2 * lfsr_stage(taps[0], cycles).astype(np.int8) - 1, hold), hold
     if source not in ("register", "registers"):
         raise ValueError(f"unknown dither source {source!r}")
+    circuit, second = FEEDBACK
     signs = np.empty(LFSR_PERIOD * copies, dtype=np.int8)
     for c in range(copies):
-        signs[c::copies] = 2 * lfsr_stage(taps[c], np.arange(LFSR_PERIOD), feedbacks[c % len(feedbacks)]) - 1
+        feedback = second if source == "registers" and c == 1 else circuit
+        signs[c::copies] = 2 * lfsr_stage(taps[c], cycles, feedback) - 1
     return signs, copies
 
 
@@ -287,11 +289,6 @@ def drive_ratio(params, record, x, steps):
     drive = (dac[np.arange(steps) % len(params.copies)] * np.abs(x)).sum(axis=1)
     net = record.q_dac[:, :steps].sum(axis=1) - record.q_ref[:, :steps].sum(axis=1)
     return net / drive
-
-
-def swings(record, start=0):
-    """Peak abs(v1) and abs(v2) per row from step start on."""
-    return np.abs(record.v1[:, start:]).max(axis=1), np.abs(record.v2[:, start:]).max(axis=1)
 
 
 def reference_load(params):

@@ -49,7 +49,7 @@ SMALLER = variant(PREVIOUS, dither=3.0, wx=2.0, w1=12.0, w2=16.0)
 PER_PHASE = {"dither_source": "slow", "taps": (15,), "dither_hold": 1}
 TWO_REGISTERS = {"dither_source": "registers"}
 
-# (attempt, loop, parameters): each attempt changes one thing of the loop before it
+# (attempt, loop, parameters); attempt 0 is the loop before this study
 ATTEMPTS = (
     ("0", "before: 3:15:24, Cd 4, int2 5/16", PREVIOUS),
     ("1", "Cd 3, 2:12:16", SMALLER),
@@ -156,11 +156,18 @@ def first_grid():
     for draw in range(1, DRAWS + 1):
         grid.add("draws", loop.mismatched(CHOSEN, draw), (FULL,), (COHERENT,), STARTS, draw=draw)
     grid.add("side", CHOSEN, (FULL,), SIDE_TONES, STARTS)
-    for _, name, params in ATTEMPTS:
-        grid.add(name, params, (FULL,), TONES, QUICK_STARTS)
-    for name, params in sensitivity_loops():
-        grid.add(name, params, (FULL,), TONES, QUICK_STARTS)
+    # a loop of the attempts or the sensitivity table that is the chosen one is read from the grid's own rows
+    for name, params in [(name, params) for _, name, params in ATTEMPTS] + sensitivity_loops():
+        if params != CHOSEN:
+            grid.add(name, params, (FULL,), TONES, QUICK_STARTS)
     return grid
+
+
+def full_scale_rows(name, params):
+    """Labels that select a loop's 200 mVrms rows over QUICK_STARTS at tt."""
+    if params == CHOSEN:
+        return {"part": "chosen", "corner": "tt", "level": FULL, "start": QUICK_STARTS}
+    return {"part": name}
 
 
 def tone_draws(grid):
@@ -265,8 +272,8 @@ def write_rst(grid, draws, startup, recovery, steps, rows, crest_seconds, second
                "draws": over_draws, "spread": longest, "v1": grid.peak("peak_v1", part="chosen"),
                "v2": grid.peak("peak_v2", part="chosen"), "window": study.WINDOW_STEPS / loop.CLOCK / 2,
                "verdict": "inside" if max(abs(matched), abs(over_draws)) <= 0.2 else "outside",
-               "low": min(abs(grid.worst(part=name)) for _, name, _ in ATTEMPTS),
-               "high": max(abs(grid.worst(part=name)) for _, name, _ in ATTEMPTS)}
+               "low": min(abs(grid.worst(**full_scale_rows(name, p))) for _, name, p in ATTEMPTS),
+               "high": max(abs(grid.worst(**full_scale_rows(name, p))) for _, name, p in ATTEMPTS)}
     parts = [TITLE, CHOICE.format(table=loop_table(CHOSEN), **figures)]
 
     # the crest grid of the chosen loop, matched, at tt
@@ -314,23 +321,25 @@ def write_rst(grid, draws, startup, recovery, steps, rows, crest_seconds, second
 
     # sensitivity of the chosen loop to what the drawing can give
     sensitivity = []
-    for name, _ in sensitivity_loops():
-        sensitivity.append((name, signed(grid.worst(part=name)), case_name(grid.where(part=name)),
-                            f"{grid.spread(part=name):.3f}", f"{grid.peak('peak_v1', part=name):.3f}",
-                            f"{grid.peak('peak_v2', part=name):.3f}"))
+    for name, params in sensitivity_loops():
+        selection = full_scale_rows(name, params)
+        sensitivity.append((name, signed(grid.worst(**selection)), case_name(grid.where(**selection)),
+                            f"{grid.spread(**selection):.3f}", f"{grid.peak('peak_v1', **selection):.3f}",
+                            f"{grid.peak('peak_v2', **selection):.3f}"))
     parts.append(SENSITIVITY_INTRO.format(starts=len(QUICK_STARTS)) + rst_table(
         ("loop", "worst % FS", "case", "halves % FS", "v1 peak V", "v2 peak V"), sensitivity))
 
     # the attempts
     attempts = []
-    for attempt, name, _ in ATTEMPTS:
+    for attempt, name, params in ATTEMPTS:
+        selection = full_scale_rows(name, params)
         sharp = tuple(s for s in SHAPES[1:] if not s.endswith("_30k"))
         filtered = tuple(s for s in SHAPES if s.endswith("_30k"))
-        attempts.append((attempt, name, signed(grid.worst(part=name)),
-                         signed(grid.worst(part=name, shape=sharp)), signed(grid.worst(part=name, shape=filtered)),
-                         signed(float(np.mean(grid.deviation[grid.rows(part=name, shape=filtered)]))),
-                         f"{grid.spread(part=name):.3f}", f"{grid.peak('peak_v1', part=name):.3f}",
-                         f"{grid.peak('peak_v2', part=name):.3f}", f"{grid.peak('rectifier', part=name):.4f}"))
+        attempts.append((attempt, name, signed(grid.worst(**selection)),
+                         signed(grid.worst(shape=sharp, **selection)), signed(grid.worst(shape=filtered, **selection)),
+                         signed(float(np.mean(grid.deviation[grid.rows(shape=filtered, **selection)]))),
+                         f"{grid.spread(**selection):.3f}", f"{grid.peak('peak_v1', **selection):.3f}",
+                         f"{grid.peak('peak_v2', **selection):.3f}", f"{grid.peak('rectifier', **selection):.4f}"))
     parts.append(ATTEMPT_INTRO.format(starts=len(QUICK_STARTS)) + rst_table(
         ("attempt", "loop", "worst % FS", "sharp % FS", "30 kHz % FS", "30 kHz mean % FS", "halves % FS",
          "v1 peak V", "v2 peak V", "rectifier share"), attempts))

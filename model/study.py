@@ -77,10 +77,10 @@ def simulate(cases, warm=WARM_STEPS, window=WINDOW_STEPS):
     tables, table_index = [], {}
     shape = np.empty(rows, dtype=np.int64)
     for i, (_, name, _, frequency, _, _) in enumerate(cases):
-        key = (name, frequency if name.endswith("_30k") else None)
+        key = waveforms.table_key(name, frequency)
         if key not in table_index:
             table_index[key] = len(tables)
-            tables.append(waveforms.table(name, frequency))
+            tables.append(waveforms.period_table(*key))
         shape[i] = table_index[key]
     level = np.array([case[2] for case in cases], dtype=float)
     JOB.clear()
@@ -92,7 +92,7 @@ def simulate(cases, warm=WARM_STEPS, window=WINDOW_STEPS):
 
     sums, peaks, rectifier = np.zeros((rows, 2, 4)), np.zeros((rows, 3)), np.zeros(rows)
     slices = [(begin, min(begin + SLICE_ROWS, rows)) for begin in range(0, rows, SLICE_ROWS)]
-    run_slice((0, 0))
+    run_slice((0, 0))   # compiles crest_rows once, before the workers fork
     with multiprocessing.get_context("fork").Pool(min(workers(), len(slices))) as pool:
         for begin, part_sums, part_peaks, part_rectifier in pool.imap_unordered(run_slice, slices):
             end = begin + len(part_rectifier)

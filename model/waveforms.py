@@ -71,7 +71,7 @@ def pulse_train(high, low, polarity):
     return shape
 
 
-SHARP_FUNCTIONS = {"sine": sine, "triangle": triangle, "square": square, "clipped": clipped, "truncated": truncated}
+FUNCTIONS = {"sine": sine, "triangle": triangle, "square": square, "clipped": clipped, "truncated": truncated}
 
 
 def through_pole(values, frequency, corner=EDGE_CORNER):
@@ -82,7 +82,7 @@ def through_pole(values, frequency, corner=EDGE_CORNER):
 
 def fine_period(base, filtered, frequency, duty=None):
     fraction = (np.arange(FINE_POINTS) + 0.5) / FINE_POINTS
-    values = pulse_train(*PULSES[base](duty))(fraction) if base in PULSES else SHARP_FUNCTIONS[base](fraction)
+    values = pulse_train(*PULSES[base](duty))(fraction) if base in PULSES else FUNCTIONS[base](fraction)
     if filtered:
         values = through_pole(values, frequency)
     values = values - values.mean()
@@ -101,12 +101,21 @@ def solve_duty(base, filtered, frequency):
     return (low + high) / 2
 
 
-@functools.lru_cache(maxsize=None)
-def table(name, frequency=FREQUENCY):
-    """One period of the shape on a fine grid, scaled to unit rms."""
+def table_key(name, frequency=FREQUENCY):
+    """The shape and, for a shape through the pole, its frequency: what one period's table depends on."""
     if name not in SHAPES:
         raise ValueError(f"unknown waveform {name!r}")
-    filtered = name.endswith("_30k")
+    return name, frequency if name.endswith("_30k") else None
+
+
+def table(name, frequency=FREQUENCY):
+    """One period of the shape on a fine grid, scaled to unit rms."""
+    return period_table(*table_key(name, frequency))
+
+
+@functools.lru_cache(maxsize=None)
+def period_table(name, frequency):
+    filtered = frequency is not None
     base = name[:-4] if filtered else name
     duty = solve_duty(base, filtered, frequency) if base in PULSES else None
     return fine_period(base, filtered, frequency, duty)

@@ -141,8 +141,8 @@ printed it:
 The sum of the wall times is 17,029 s (284 minutes), and the divider and startup runs use two cores each,
 so a machine with 2 cores would need well over the CI budget. `make timing` measured 3.1 s a cycle at tt
 for the converter on its own (commit 34fa9e0). The packets bench (about 3 minutes a corner) is run with
-`signoff sim`, since no row reads it (page "Reading error budget"). `make loop`, outside CI, took 500 s on
-8 cores for the 43,800 rows of the crest grid.
+`signoff sim`, since no row reads it (page "Reading error budget"). `make loop`, outside CI, took 530 s on
+8 cores for the 42,120 rows of the crest grid (doc/loop_choice.rst, section Source).
 
 ## Running it
 
