@@ -125,8 +125,10 @@ with its wire estimates, and the bit-density row is not yet taken on the extract
 `bash .ci/run` in a clean clone of commit a7a2948 (empty HOME) exited 0 after 2459 s: `make test` took 2447 s
 (41 minutes) on 8 cores. signoff printed SIGNOFF OPEN for divider_sc (DRC, LVS and extraction passed; its
 own row is open) and for trms (14 of 19 spec items passed, both planted faults caught), with every open item in
-`signoff/pending`, and the 130 pytest cases passed. The wall time of each bench run, as `benches/walltime.py`
-printed it:
+`signoff/pending`, and the 130 pytest cases passed. A clean-clone run of commit dbed00f, which changes only the
+loop study's code, gave the same transistor figures and exited 0 after 2818 s (`make test` 2804 s, bench wall
+times summing to 331 minutes on a busier machine). The wall time of each bench run of a7a2948, as
+`benches/walltime.py` printed it:
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
