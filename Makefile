@@ -21,11 +21,10 @@ signoff: layout
 		[ $$status -eq 0 ] || exit $$status; \
 	done
 
-# the drawn core, divider_sc, and its netlist less the undrawn wire estimates, for DRC, LVS and extraction
+# the drawn core, divider_sc, for DRC, LVS and extraction
 layout:
 	mkdir -p build/layout
 	$(PYTHON) layout/divider_sc.py build/layout/divider_sc.gds
-	grep -v '^cw' cells/divider_sc.spice > build/layout/divider_sc.lvs.spice
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -3,15 +3,16 @@ layout/leaves.py with gdstk.   Usage: python3 layout/divider_sc.py OUT.gds   (wr
 
 Floorplan, bottom to top (plain, no router):
   - the MIM array of the branches but int1's reference and input (mim.array, dummy net vss), its met4
-    net spines on its left; those two (r1*, s1*) in an array of their own right of the row (ref_array);
+    net spines on its left; those two (r1*, s1*) in an array of their own at the row's right end, one
+    column a net under its two tgates (ref_array);
   - the lower channel: straight met3 tracks for the nets of the leaves' a and ctl pins;
   - one row of the 126 switch leaves in the netlist's order, a gap between leaves for the met2 stubs;
   - the upper channel: met3 tracks for the nets of the b and ctlb pins.
 A pin reaches its track by via1, a vertical met2 stub and via2. An array net's met4 spine runs up
 from the array through the channels (met4 crosses met1..met3 freely) and meets its tracks by via3.
-The wire-estimate capacitors cw* are not drawn.
 """
 
+import json
 import os
 import re
 import sys
@@ -45,12 +46,9 @@ B_VIA_Y = 2.00       # via1 on the b strap, high: its jog clears the ctlb via pa
 ARRAY_MARGIN = 2.0   # array top (ring met3) to the first lower track edge: capm.2b 1.2, Magic capm.11 1.34
 ROW_MARGIN = 0.6     # track edge to the row's edge: only met2 stubs cross there
 SPINE_GAP = 1.0      # from the array's last spine to the first spine of our own (>= m4.2 0.3)
-BAND_P = 2.0         # top-plate band pitch (1.6 between tracks): a wider pitch lengthens the straps through the
-                     # band more than it saves in track-to-track coupling (3.0 measured the same, 5.0 worse)
 BAND_MARGIN = 3.0    # lower channel's top track to the band, and the band to the row
-REF_ORDER = ["r1apt", "r1ant", "r1bnt", "r1bpt", "s1apl", "s1anl", "s1bnl", "s1bpl"]   # tgates left to right;
-                     # band tracks bottom to top: p and n of a copy side by side, so that their tracks'
-                     # lengths differ by one tgate pair only
+REF_ORDER = ["r1apt", "r1ant", "r1bnt", "r1bpt", "s1apl", "s1anl", "s1bnl", "s1bpl"]   # top plates of the
+                     # reference array
 DROP_GAP = 2.2       # extra gap before each local-ctl group (the tgates, the input nswitches) for its met4 drops
 ROW_X0 = 8.0         # first leaf's left edge: room on the left for the vss tie to the dummy ring
 
@@ -122,22 +120,36 @@ def build():
           [sw for sw in switches if sw[2]["a"] in rb and sw[2]["a"].startswith("s1")]
     s1ns = [sw for sw in rns if sw[2]["a"].startswith("s1")]
     r1ns = [sw for sw in rns if sw not in s1ns]
-    # the input nswitches last, right of the tgates: their bottom-plate stubs cross every band track alike
-    # and their lower-channel tracks run only from there to the risers
-    switches = [sw for sw in switches if sw not in rtg and sw not in rns] + r1ns + rtg + s1ns
+    # main row: the other switches, then the reference and input nswitches; the reference and input
+    # tgates sit in the same row further right, a pair above each column of the reference array
+    main_row = [sw for sw in switches if sw not in rtg and sw not in rns] + r1ns + s1ns
     # local ctl groups: the input nswitches and the reference/input tgates take their ctl nets on short
     # local tracks just under the row (so that no ctl stub runs beside a bottom-plate stub or crosses a
-    # top-plate track), each group behind a gap for the nets' met4 drops to the lower channel
+    # top-plate stub), each with met4 drops to the lower channel left of it
     groups = [rtg, s1ns]
     in_group = {sw[0]: g for g, grp in enumerate(groups) for sw in grp}
-    firsts = {grp[0][0] for grp in groups}
     x = ROW_X0
+    xplace = {}
+    for inst, kind, pn in main_row:
+        if inst == s1ns[0][0]:
+            x += DROP_GAP                # room for the ctl drops left of the group
+        xplace[inst] = x
+        x += width[kind] + GAP
+    main_end = x
+    tg_ctl = sorted({sw[2]["ctl"] for sw in rtg})
+    drops = {0: [snap(main_end + 1.0 + k * TP) for k in range(len(tg_ctl))]}
+    cols = ref_columns(drops[0][-1] + TW / 2)
+    for n, (cx, _) in cols["column"].items():
+        pair = [sw for sw in rtg if sw[2]["a"] == n]
+        for k, (inst, kind, _) in enumerate(pair):
+            xplace[inst] = snap(cx + PAIR_DX + k * (width[kind] + GAP))
+    switches = main_row + sorted(rtg, key=lambda sw: xplace[sw[0]])
+
     places = []
     bstubs = []                          # (net, x) of the reference top-plate stubs
     low, up = [], []                     # (net, x) of each stub
     for inst, kind, pn in switches:
-        if inst in firsts:
-            x += DROP_GAP                # room for the ctl drops left of the group
+        x = xplace[inst]
         places.append((kind, x))
         px = pin_x[kind]
         (bstubs if pn["a"] in rt else low).append((pn["a"], snap(x - GAP / 2)))  # a: left gap column
@@ -146,8 +158,7 @@ def build():
         up.append((pn["b"], snap(x + width[kind] + GAP / 2)))  # b: right gap column
         if "ctlb" in pn:
             up.append((pn["ctlb"], snap(x + px["ctlb"])))  # ctlb: straight up from its pad
-        x += width[kind] + GAP
-    row_x1 = x
+    row_x1 = max(x + width[kind] for kind, x in places) + GAP
 
     low_nets = sorted({n for n, _ in low} - rb)
     up_nets = sorted({n for n, _ in up})
@@ -166,10 +177,10 @@ def build():
     for k, b in enumerate(bot_order):
         low_y[b] = snap(low_y0 + (len(low_nets) + 3 * (len(bot_order) - 1 - k)) * TP)
     low_nets = low_nets + bot_order
-    # the reference top-plate band between the lower channel and the row: one track per net, the
-    # rightmost tgates' net nearest the row, so that no top-plate stub crosses another net's track
+    # the reference top-plate band between the lower channel and the row: one short piece per net, over
+    # its own column
     band_top = max(low_y.values()) + TW / 2 + BAND_MARGIN
-    band_y = {n: snap(band_top + TW / 2 + k * BAND_P) for k, n in enumerate(REF_ORDER)}
+    band_y = {n: snap(band_top + TW / 2) for n in REF_ORDER}
     # the tgates' ctl nets (p1d, p2d) on a short local band between the top-plate band and the row, so
     # that no ctl stub crosses a top-plate track; each joins its lower-channel track by a met4 drop left
     # of the band
@@ -291,8 +302,8 @@ def build():
     for g, grp in enumerate(groups):
         first_a = snap(place_x[grp[0][0]] - GAP / 2)          # the group's first a stub column
         for k, n in enumerate(gnets[g]):
-            xd = snap(first_a - 1.2 - k * TP)
-            assert xd - TW / 2 > first_a - DROP_GAP - GAP + 0.3, xd
+            xd = drops[g][k] if g in drops else snap(first_a - 1.2 - k * TP)
+            assert g in drops or xd - TW / 2 > first_a - DROP_GAP - GAP + 0.3, xd
             xs_n = [sx for gg, nn, sx in ctlstubs if nn == n and gg == g]
             for sx in xs_n:
                 square(top, VIA2, sx, lvl_y[k], mim.VIA2_W)
@@ -305,29 +316,46 @@ def build():
             if x_last < xd:
                 rect(top, M3, x_last, low_y[n] - TW / 2, xd + TW / 2, low_y[n] + TW / 2)
 
-    # ---- reference array right of the row's end, its top-plate straps up to the band ----
-    refinfo = ref_array(top, ref, bstubs, band_y, low_y, row_x1, info, low)
+    # ---- reference array under its tgates, its top-plate straps up to the band ----
+    refinfo = ref_array(top, ref, cols, bstubs, band_y, low_y, info, low)
 
     missing = [p for p in ports if p not in labelled and p not in ("vdd", "vss")]
     assert not missing, missing
-    return top, {"ref": refinfo, "low": len(low_nets), "up": len(up_nets), "own": own, "array": info["bbox"], "row": (ROW_X0, row_x1)}
+
+    # names for the document plot: blocks, then the main nets where they leave the arrays
+    (rx0, ry0), (rx1, ry1) = refinfo["bbox"]
+    notes = [("main MIM array", ax0 + 10, (ay0 + ay1) / 2, 14),
+             ("int1 and int2 integrating, int2 input, adders", ax0 + 10, (ay0 + ay1) / 2 - 22, 7),
+             ("int1 reference", rx0, ry0 - 16, 7), ("and input", rx0, ry0 - 26, 7),
+             ("switch row", ROW_X0, row_y + H + 2, 7),
+             ("lower channel", ax1 + 5, low_y0, 7), ("upper channel", ROW_X0, max(up_y.values()) + 3, 7)]
+    spines = [spine_x[n] for n in ("vg1p", "vg1n", "o1p", "o1n")]
+    notes += [("met4 spines", min(spine_x.values()) - 2, ay0 + 60, 6),
+              ("vg1p vg1n o1p o1n", min(spines) - 2, ay0 + 50, 5),
+              ("refp refn vcm", rx0, max(up_y.values()) + 3, 6)]
+    return top, {"notes": notes, "ref": refinfo, "low": len(low_nets), "up": len(up_nets), "own": own, "array": info["bbox"], "row": (ROW_X0, row_x1)}
 
 
-_HALF = ["s1apl", "r1apt", "s1anl", "r1ant", "s1bpl", "r1bpt", "s1bnl", "r1bnt"]
-REF_COLS = [None] + _HALF + ["-"] + _HALF[::-1] + [None]   # "-": an empty spacer column, so that no
-                     # reference column has its own net (or a dummy) beside it
-REF_ROWS = 10
+# columns left to right, mirrored about the centre so that every branch's centroid is the array's:
+# None a full dummy column (vss), "-" dummies in the input rows only, so that every reference column has
+# a column with input-row units on either side
+REF_COLS = [None, "s1apl", "r1apt", "s1bpl", "r1bpt", "-", "r1bnt", "s1bnl", "r1ant", "s1anl", None]
+REF_ROWS = 20
+INPUT_ROWS = [8, 9, 10, 11]          # the middle rows: the input units share the reference's centroid
+PAIR_DX = -1.0       # first tgate of a pair from its column's centre: the strap's via3 lands between the two
+                     # a stubs (cx - 1.3, cx + 0.54), 0.54 from either via2
+REF_MARGIN = 1.5     # band to the array's top plate edge, and plate to bus: >= capm.2b 1.2, Magic capm.11 1.34
+BUS_P = 2.4          # bottom-plate buses and risers: 2.0 apart, against bottom-to-bottom coupling
+BOT_SEQ = ["r1apt", "s1apl", "s1anl", "s1bnl", "s1bpl", "r1ant", "r1bpt", "r1bnt"]   # bottom nets' buses
+                     # from the array down (risers and lower-channel slots the other way round): the input
+                     # nets together, between two reference nets, p and n of a copy side by side
 
 
 def col_rows(n):
-    """Rows a column's net fills: all for the reference, the middle two for the input (centroid kept)."""
-    return list(range(REF_ROWS)) if n.startswith("r1") else [REF_ROWS // 2 - 1, REF_ROWS // 2]
-REF_MARGIN = 1.5     # band's lowest track to the array's top plate edge, and plate to bus: >= capm.2b 1.2,
-                     # Magic capm.11 1.34 from the capm
-BUS_P = 2.4         # bottom-plate buses and risers: 2.0 apart, against bottom-to-bottom coupling
-BOT_SEQ = ["r1apt", "s1apl", "s1anl", "s1bnl", "s1bpl", "r1ant", "r1bpt", "r1bnt"]   # bottom nets' buses
-                    # from the array down (risers and lower-channel slots the other way round): the input
-                    # nets together, between two reference nets, p and n of a copy side by side
+    """Rows that a column's units fill."""
+    if n is None:
+        return list(range(REF_ROWS))
+    return list(range(REF_ROWS)) if n.startswith("r1") else INPUT_ROWS
 
 
 def ref_unit():
@@ -343,54 +371,58 @@ def ref_unit():
     return cell
 
 
-def ref_array(top, ref, bstubs, band_y, low_y, row_x1, info, low):
-    """The 80 reference and 16 input units right of the row's end: 16 signal columns, one net a column,
-    mirrored about an empty centre column (REF_COLS) so that every branch's centroid is the array
-    centre, between two dummy columns tied to vss; a reference column fills all REF_ROWS rows, an input
-    column the middle two, so that K = 5 is set by units of one array. Top plates: one met4 strap down
-    each column over its own units, up through the whole band (a via3 on the net's own track), the
-    track (met3) running left to the net's two tgates. Bottom plates: met3 bridges down each column, out
-    at the bottom to one met3 bus a net below the array, and by a met4 riser left of the array up to
-    the net's lower-channel track, which runs left to its nswitches."""
+def ref_columns(x_left):
+    """x of the bottom nets' risers and of the array's columns, right of x_left."""
+    E = mim.CAPM_M3_ENC
+    x_v = {t: snap(x_left + 1.0 + (len(BOT_SEQ) - 1 - k) * BUS_P) for k, t in enumerate(BOT_SEQ)}
+    X0 = snap(max(x_v.values()) + TW / 2 + REF_MARGIN + E)            # capm left edge of column 0
+    xs = [snap(X0 + c * mim.PX) for c in range(len(REF_COLS))]
+    column = {n: (snap(xs[c] + mim.W / 2), c) for c, n in enumerate(REF_COLS) if n not in (None, "-")}
+    return {"x_v": x_v, "xs": xs, "column": column}
+
+
+def ref_array(top, ref, cols, bstubs, band_y, low_y, info, low):
+    """The 80 reference and 16 input units, one column a net (REF_COLS), between two dummy columns tied
+    to vss; the reference columns fill all REF_ROWS rows, the input columns the middle rows, so that K = 5
+    is set by units of one array. Top plates: one met4 strap up each column over its own units to the
+    band, where a short met3 piece meets the net's two tgates straight above. Bottom plates: met3 bridges
+    down each column, out at the bottom to one met3 bus a net below the array, and by a met4 riser left of
+    the array up to the net's lower-channel track, which runs left to its nswitches."""
     W, PX = mim.W, mim.PX
     E = mim.CAPM_M3_ENC
     unit = ref_unit()
-    tops = REF_ORDER
     bots = {t: b for (t, b) in ref}
-    assert all(sum(len(col_rows(c)) for c in REF_COLS if c == t) == ref[(t, bots[t])] for t in tops)
-    sig = [c for c, n in enumerate(REF_COLS) if n not in (None, "-")]
-    # risers for the bottom nets, right of the row's end
-    # the bus nearest the array has the rightmost riser and the highest lower-channel slot: a bus further
-    # down rises further left and lands lower, so that bus plus channel run and the risers come out about
-    # equal and no riser crosses another net's bus or channel run
-    x_v = {bots[t]: snap(row_x1 + 1.0 + (len(BOT_SEQ) - 1 - k) * BUS_P) for k, t in enumerate(BOT_SEQ)}
-    X0 = snap(max(x_v.values()) + TW / 2 + REF_MARGIN + E)            # capm left edge of column 0
+    assert all(len(col_rows(n)) == ref[(n, bots[n])] for n in cols["column"])
+    assert sorted(cols["column"]) == sorted(REF_ORDER)
+    xs = cols["xs"]
+    x_v = {bots[t]: x for t, x in cols["x_v"].items()}
     ytop = min(band_y.values()) - TW / 2 - REF_MARGIN - E              # top capm edge of the top row
     Y0 = snap(ytop - W - (REF_ROWS - 1) * PX)
-    xs = [snap(X0 + c * PX) for c in range(len(REF_COLS))]
     ys = [snap(Y0 + r * PX) for r in range(REF_ROWS)]
+    dummy_rows = {c: (col_rows(None) if n is None else INPUT_ROWS) for c, n in enumerate(REF_COLS)
+                  if n in (None, "-")}
     for c, x in enumerate(xs):
         n = REF_COLS[c]
-        for r in (range(REF_ROWS) if n is None else [] if n == "-" else col_rows(n)):
+        for r in (dummy_rows[c] if c in dummy_rows else col_rows(n)):
             top.add(gdstk.Reference(unit, (x, ys[r])))
     # bottom-plate buses below the array, one per net
     bus_y = {bots[t]: snap(Y0 - E - REF_MARGIN - TW / 2 - k * BUS_P) for k, t in enumerate(BOT_SEQ)}
-    band_hi = max(band_y.values()) + TW / 2
-    last_sig = max(sig)
+    last_sig = max(c for _, c in cols["column"].values())
     tab_dx = 0.7                                                       # bottom tab / bridge x in a column
     x_end_bus = xs[last_sig] + tab_dx + V2_PAD / 2
-    x_end_band = xs[last_sig] + W / 2 + TW / 2
-    for c, n in enumerate(REF_COLS):
+    for n, (cx, c) in cols["column"].items():
         x = xs[c]
-        cx = x + W / 2
-        if n in (None, "-"):
-            continue
         b = bots[n]
         rows = col_rows(n)
-        # top: strap from the lowest via up through the whole band (every track crossed by every other
-        # net's straps alike), a via3 on its own track
-        rect(top, M4, cx - TW / 2, ys[rows[0]] + 0.3, cx + TW / 2, band_hi)
+        # top: strap from the lowest via up to the band, a via3 on the net's own piece
+        rect(top, M4, cx - TW / 2, ys[rows[0]] + 0.3, cx + TW / 2, band_y[n] + TW / 2)
         square(top, VIA3, cx, band_y[n], mim.VIA3_W)
+        xs_n = [sx for nn, sx in bstubs if nn == n]
+        assert len(xs_n) == 2 and min(xs_n) < cx - 0.4 and max(xs_n) > cx + 0.4, (n, xs_n, cx)
+        for sx in xs_n:
+            square(top, VIA2, sx, band_y[n], mim.VIA2_W)
+            square(top, M2, sx, band_y[n], V2_PAD)
+        rect(top, M3, min(xs_n) - V2_PAD / 2, band_y[n] - TW / 2, max(xs_n) + V2_PAD / 2, band_y[n] + TW / 2)
         # bottom: bridges at the column's left, clear of the strap
         for r0, r1 in zip(rows, rows[1:]):
             rect(top, M3, x - E + 0.2, ys[r0] + W + E, x - E + 1.2, ys[r1] - E)
@@ -400,16 +432,8 @@ def ref_array(top, ref, bstubs, band_y, low_y, row_x1, info, low):
         square(top, VIA2, tx, vy, mim.VIA2_W)
         rect(top, M2, tx - 0.2, bus_y[b] - 0.2, tx + 0.2, vy + 0.2)
         square(top, VIA2, tx, bus_y[b], mim.VIA2_W)
-    # band tracks: every net's from its first tgate stub to the last signal column
-    for n in tops:
-        xs_n = [sx for nn, sx in bstubs if nn == n]
-        for sx in xs_n:
-            square(top, VIA2, sx, band_y[n], mim.VIA2_W)
-            square(top, M2, sx, band_y[n], V2_PAD)
-        x0 = min(xs_n) - V2_PAD / 2
-        rect(top, M3, x0, band_y[n] - TW / 2, x_end_band, band_y[n] + TW / 2)
     # buses, risers and the lower-channel tracks' extensions
-    for t in tops:
+    for t in REF_ORDER:
         b = bots[t]
         rect(top, M3, x_v[b] - TW / 2, bus_y[b] - TW / 2, x_end_bus, bus_y[b] + TW / 2)
         rect(top, M4, x_v[b] - TW / 2, bus_y[b] - TW / 2, x_v[b] + TW / 2, low_y[b] + TW / 2)
@@ -417,19 +441,16 @@ def ref_array(top, ref, bstubs, band_y, low_y, row_x1, info, low):
         square(top, VIA3, x_v[b], low_y[b], mim.VIA3_W)
         x_last = max(sx for nn, sx in low if nn == b)
         rect(top, M3, x_last, low_y[b] - TW / 2, x_v[b] + TW / 2, low_y[b] + TW / 2)
-    # dummy columns: bottom plates bridged under the strap with via3 ties, the strap down to a met4
-    # bar that runs left to the main array's dummy ring (vss)
+    # dummy units: bottom plates bridged under the strap with via3 ties, the strap down to a met4 bar
+    # that runs left to the main array's dummy ring (vss)
     y_bar = snap(min(bus_y.values()) - TW / 2 - 1.0 - 0.5)
-    for c, n in enumerate(REF_COLS):
-        if n is not None:
-            continue
-        x = xs[c]
-        cx = x + W / 2
-        for r in range(REF_ROWS - 1):
-            g0, g1 = ys[r] + W + E, ys[r + 1] - E
+    for c, rows in dummy_rows.items():
+        cx = xs[c] + W / 2
+        for r0, r1 in zip(rows, rows[1:]):
+            g0, g1 = ys[r0] + W + E, ys[r1] - E
             rect(top, M3, cx - 0.5, g0, cx + 0.5, g1)
             square(top, VIA3, cx, (g0 + g1) / 2, mim.VIA3_W)
-        rect(top, M4, cx - TW / 2, y_bar - 0.5, cx + TW / 2, ys[-1] + W - 0.3)
+        rect(top, M4, cx - TW / 2, y_bar - 0.5, cx + TW / 2, ys[rows[-1]] + W - 0.3)
     ring_x = info["xs"][-1] + W / 2
     ay = info["ys"]
     assert ay[0] + W < y_bar - 0.5 and y_bar + 0.5 < ay[-1], (y_bar, ay[0], ay[-1])
@@ -443,6 +464,8 @@ def main():
     lib = gdstk.Library("divider_sc", unit=1e-6, precision=1e-9)
     lib.add(top, *top.dependencies(True))
     lib.write_gds(out)
+    with open(os.path.splitext(out)[0] + ".notes.json", "w") as handle:
+        json.dump(stats["notes"], handle)
     (x0, y0), (x1, y1) = top.bounding_box()
     print("reference array", stats["ref"]["bbox"])
     print(f"divider_sc: {x1 - x0:.2f} x {y1 - y0:.2f} um; lower channel {stats['low']} tracks, upper "

@@ -58,7 +58,29 @@ Extraction of the drawing in the tree, in fF besides the MIM devices:
 | s1bnr | 14.2 | 3.4 | 22.6 | 40.2 |
 | vg1p | 222.4 | 212.0 (to o1n) | 110.8 | 545.2 |
 
-The y side is still about twice its budget (31 to 33 fF against 17 fF, 3 % of cL against 1.6 %), so the
-benches keep the schematic core. What is left: a narrower reference array (the input columns are four
-fifths empty; two input nets a column would halve the band's length), and the cL_eff row that measures the
-result.
+The y side was still about twice its budget (31 to 33 fF against 17 fF, 3 % of cL against 1.6 %), so the
+benches kept the schematic core at that point.
+
+3. The band went. Each net of the reference array now has one column of its own (20 reference units, or
+   the 4 input units in the middle rows), and its two tgates sit in the switch row straight above that
+   column, so that the top plate is one met4 strap up the column to a short met3 piece under its tgates.
+   The columns are mirrored about an empty centre (input A p, reference A p, input B p, reference B p,
+   centre, then the n side in mirror order), which puts every branch's centroid at the array's centre
+   and gives every reference column a column with units in the input rows on either side. The centre
+   column holds dummy units in those rows for that reason. The reference and input tgates' ctl nets
+   drop to the lower channel left of the bottom plates' risers.
+
+Extraction of this drawing (`signoff run signoff/divider_sc.toml`, DRC and LVS pass), in fF besides the
+MIM devices:
+
+| node | to vss | to its own other plate | to other nets | total |
+|---|---|---|---|---|
+| r1apt | 5.4 | 16.9 | 4.0 | 26.3 |
+| r1ant | 5.4 | 16.9 | 4.0 | 26.3 |
+| r1bpt | 6.7 | 16.9 | 2.7 | 26.3 |
+| r1bnt | 6.7 | 16.9 | 2.7 | 26.3 |
+
+Each plate's fixed load is 26.3 fF, against about 30 fF that the gain budget allows and 49 fF in the
+previous drawing, and the four plates agree within 0.1 fF. The 16.9 fF between the plates is 0.85 fF a
+unit, the same share as the input units' 3.3 fF for 4 units, so that it moves K by under 0.01 %. The
+core is 354 x 699 um.
