@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: run test signoff pytest layout tables loop timing crossings clean
+.PHONY: run test signoff pytest layout coefficients tables loop timing crossings clean
 
 # whole converter at tt, 100 mVrms 1 kHz sine
 run:
@@ -26,6 +26,11 @@ layout:
 	mkdir -p build/layout
 	$(PYTHON) layout/divider_sc.py build/layout/divider_sc.gds
 	grep -v '^cw' cells/divider_sc.spice > build/layout/divider_sc.lvs.spice
+
+# loop coefficients of the drawn core from its extraction (signoff run signoff/divider_sc.toml first), checked
+# against the range the bit-true loop was run over; writes model/core_coefficients.toml for make loop
+coefficients:
+	$(PYTHON) layout/coefficients.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests

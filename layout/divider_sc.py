@@ -51,6 +51,8 @@ BAND_MARGIN = 3.0    # lower channel's top track to the band, and the band to th
 REF_ORDER = ["r1apt", "r1ant", "r1bnt", "r1bpt", "s1apl", "s1anl", "s1bnl", "s1bpl"]   # tgates left to right;
                      # band tracks bottom to top: p and n of a copy side by side, so that their tracks'
                      # lengths differ by one tgate pair only
+SHIELDED = [("o1n", "vg1p"), ("o1p", "vg1n"), ("o2n", "vg2p"), ("o2p", "vg2n")]   # integrating branches: a vss
+                     # track and spine between their plates' tracks, which side by side put 2.8 to 3.6 Cu across them
 DROP_GAP = 2.2       # extra gap before each local-ctl group (the tgates, the input nswitches) for its met4 drops
 ROW_X0 = 8.0         # first leaf's left edge: room on the left for the vss tie to the dummy ring
 
@@ -97,7 +99,7 @@ def build():
     moved = {f"{t}__{b}" for (t, b) in ref}
     assignment = [[None if cell in moved else cell for cell in row] for row in assignment]
     nets = {k: v for k, v in nets.items() if k not in moved}
-    arr, info = mim.array(22, 24, assignment, nets=nets, dummy="vss", name="divider_mim")
+    arr, info = mim.array(22, 24, assignment, nets=nets, dummy="vss", name="divider_mim", shielded=SHIELDED)
     top = gdstk.Cell("divider_sc")
     top.add(gdstk.Reference(arr))
     (ax0, ay0), (ax1, ay1) = info["bbox"]

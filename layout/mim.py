@@ -13,16 +13,17 @@ Routing, kept plain (no router):
     Give an even number of inner rows: an odd last row gets a channel of its own, and the array is
     then no longer symmetric in y (the index centroids hold, the physical ones do not).
   - Every channel holds straight met3 tracks, one per net that the pair's units use (top and bottom
-    nets alike), a branch's two tracks side by side, dummy-net shield tracks between branches and
-    at both ends. All channels get the same height, and all tracks of a channel the same length, so
-    the array stays symmetric about its centre and every branch sees the same wiring.
+    nets alike), a branch's two tracks side by side (or with a dummy-net shield track between them,
+    for the branches given as shielded), dummy-net shield tracks between branches and at both ends.
+    All channels get the same height, and all tracks of a channel the same length, so the array
+    stays symmetric about its centre and every branch sees the same wiring.
   - Top plate: met4 pad over the via3 array, a straight met4 stub into the channel, via3 onto its track.
   - Bottom plate: a small met3 tab on the plate, via2 down to a straight met2 stub, via2 up onto its
     track (the stubs cross the other tracks, on met2 and met4, so no track has to bend).
   - Left of the array one vertical met4 spine per net joins that net's tracks (via3) and carries its
-    pin label (71/5), with dummy-net shield spines between branches. Dummy plates (the perimeter and
-    spare inner cells) are shorted and tied to the dummy net: a met4 ring over the perimeter units,
-    which also meets every dummy-net track in column 0.
+    pin label (71/5), with dummy-net shield spines between branches (and inside shielded ones).
+    Dummy plates (the perimeter and spare inner cells) are shorted and tied to the dummy net: a met4
+    ring over the perimeter units, which also meets every dummy-net track in column 0.
 """
 
 import math
@@ -130,15 +131,17 @@ def tap_directions(rows):
 
 
 def array(rows, cols, assignment, nets=None, dummy="dummy", name="mim_array", unit_cell=None, shield=True,
-          branch_gap=1.0, equal_tracks=True):
+          branch_gap=1.0, equal_tracks=True, shielded=()):
     """Draw a rows x cols array; assignment[r][c] is a branch name or None (row 0 at the bottom).
 
     The perimeter must be None: it becomes the dummy ring. Spare inner cells (None) are dummies too.
     nets maps a branch to (top net, bottom net); the default is (BRANCH_top, BRANCH_bot). Branches may
     share nets. In a channel a branch's top and bottom tracks lie side by side (TS apart); between
     branches lies a dummy-net shield track (shield=True), or a gap of branch_gap (>= TS, m3.2). The
-    spines left of the array are grouped and shielded the same way. Returns
-    (cell, info); info has the unit origins, channels, pins and the centroids.
+    spines left of the array are grouped and shielded the same way. shielded names branches, by net
+    pair (top, bottom) or by family, whose top and bottom tracks and spines get a dummy-net shield
+    between them, against the coupling across their own plates. Returns (cell, info); info has the unit
+    origins, channels, pins and the centroids.
     """
     assert branch_gap >= TS
     if (rows - 2) % 2:
@@ -153,6 +156,13 @@ def array(rows, cols, assignment, nets=None, dummy="dummy", name="mim_array", un
         for b in row:
             if b is not None and b not in nets:
                 nets[b] = (f"{b}_top", f"{b}_bot")
+    # branches with a shield between their own tracks, by net pair or family
+    branches = {b for row in assignment for b in row if b is not None}
+    chosen = {tuple(k) if isinstance(k, (tuple, list)) else k for k in shielded}
+    shielded_pairs = {tuple(nets[b]) for b in branches if tuple(nets[b]) in chosen or family(b) in chosen}
+    unmatched = [k for k in chosen if not any(k == tuple(nets[b]) or k == family(b) for b in branches)]
+    if unmatched:
+        raise ValueError(f"array {name}: no branch for shielded {unmatched}")
     unit_cell = unit_cell or unit()
     top = gdstk.Cell(name)
     dirs = tap_directions(rows)
@@ -189,6 +199,9 @@ def array(rows, cols, assignment, nets=None, dummy="dummy", name="mim_array", un
             for k, n in enumerate(todo):
                 if k:
                     y += TW + TS
+                    if (t, b) in shielded_pairs:
+                        tracks.append([dummy, y, True])                # shield inside the branch
+                        y += TW + TS
                 tracks.append([n, y, n == dummy])
                 placed.add(n)
         if shield and tracks:
@@ -304,6 +317,9 @@ def array(rows, cols, assignment, nets=None, dummy="dummy", name="mim_array", un
         for k, n in enumerate(todo):
             if k:
                 x -= TW + TS
+                if (t, b) in shielded_pairs:
+                    spines.append([dummy, snap(x)])                       # shield inside the branch
+                    x -= TW + TS
             spines.append([n, snap(x)])
             done.add(n)
     if shield and dummy_tracks and spines:

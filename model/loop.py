@@ -1,6 +1,8 @@
 """Bit-true model of the double-sampled rms loop."""
 import dataclasses
 import functools
+import os
+import tomllib
 
 import numba
 import numpy as np
@@ -15,6 +17,11 @@ BRANCHES = ("int1_input", "int1_reference", "int2_input", "dac", "idct", "dither
 
 # overload threshold 7/4 (VCM - VCMI) from the vref bench at each corner (schematic, signoff sim)
 THRESHOLDS = {"tt": 0.6928, "ss_cold": 0.6337, "ff_hot": 0.7604}
+
+# the drawn core's capacitors, from its extraction (layout/coefficients.py)
+CORE_COEFFICIENTS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "core_coefficients.toml")
+CORE_SHARED = ("int1_integrating", "int2_integrating", "wx", "w1", "w2", "adder_parasitic")
+CORE_COPY = ("int1_input", "int1_reference", "int2_input", "dither")
 
 # primitive feedback taps of 15-stage registers: x^15 + x^14 + 1 is the circuit's
 FEEDBACK = {"x^15 + x^14 + 1": (14, 15), "x^15 + x^4 + 1": (4, 15)}
@@ -71,6 +78,21 @@ class LoopParameters:
 
 
 SINGLE = LoopParameters(copies=(Copy(dither=0.0, dac=100.0),), c_avg=8.2e-9, taps=(15,))
+
+
+def drawn_core(path=CORE_COEFFICIENTS, base=None):
+    """base (the schematic's loop) with the capacitors of the drawn core's extraction."""
+    with open(path, "rb") as handle:
+        values = tomllib.load(handle)
+    base = base or LoopParameters()
+    names = [chr(ord("a") + c) for c in range(len(base.copies))]
+    shared, copies = values.get("loop", {}), values.get("copy", {})
+    wrong = [] if set(shared) == set(CORE_SHARED) else ["loop"]
+    wrong += [f"copy.{n}" for n in names if set(copies.get(n, {})) != set(CORE_COPY)]
+    if wrong:
+        raise ValueError(f"{path}: {', '.join(wrong)} does not hold exactly the drawn core's fields")
+    return dataclasses.replace(base, copies=tuple(dataclasses.replace(copy, **copies[n])
+                                                  for copy, n in zip(base.copies, names)), **shared)
 
 
 @dataclasses.dataclass

@@ -31,6 +31,8 @@ RECOVERY_MARKS = (0.01, 0.05, 0.1, 0.2, 0.4)
 OUTPUT = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "doc", "loop_choice.rst")
 
 CHOSEN = loop.LoopParameters()
+# the chosen loop with the capacitors of the drawn core's extraction (make coefficients)
+DRAWN = loop.drawn_core(base=CHOSEN)
 # the loop before this study: adder 3:15:24, Cd 4 Cu, int1 over 30 Cu, int2 5 over 16 Cu, DAC 119 Cu
 PREVIOUS = loop.LoopParameters(copies=(loop.Copy(int2_input=5.0, dac=119.0, dither=4.0),) * 2,
                                int1_integrating=30.0, int2_integrating=16.0, wx=3.0, w1=15.0, w2=24.0)
@@ -89,6 +91,7 @@ def sensitivity_loops():
         for step in ADDER_STEPS:
             loops.append((f"{weight} {step * 100:+.0f} %",
                           dataclasses.replace(CHOSEN, **{weight: getattr(CHOSEN, weight) * (1 + step)})))
+    loops.append(("drawn core, extracted", DRAWN))
     return loops
 
 
@@ -264,6 +267,13 @@ def loop_table(params):
     ])
 
 
+def drawn_summary(params):
+    copy = params.copies[0]
+    return (f"int1 {copy.int1_input:.2f} over {params.int1_integrating:.2f} Cu, int2 {copy.int2_input:.2f} over "
+            f"{params.int2_integrating:.2f} Cu, adder {params.wx:.2f}:{params.w1:.2f}:{params.w2:.2f} with Cd "
+            f"{copy.dither:.2f} and {params.adder_parasitic:.1f} Cu on the node (copy A)")
+
+
 def write_rst(grid, draws, startup, recovery, steps, rows, crest_seconds, seconds):
     matched = grid.worst(part="chosen", corner="tt")
     over_draws = study.worst([grid.worst(part="draws"), draws.worst(part="draws")])
@@ -326,7 +336,7 @@ def write_rst(grid, draws, startup, recovery, steps, rows, crest_seconds, second
         sensitivity.append((name, signed(grid.worst(**selection)), case_name(grid.where(**selection)),
                             f"{grid.spread(**selection):.3f}", f"{grid.peak('peak_v1', **selection):.3f}",
                             f"{grid.peak('peak_v2', **selection):.3f}"))
-    parts.append(SENSITIVITY_INTRO.format(starts=len(QUICK_STARTS)) + rst_table(
+    parts.append(SENSITIVITY_INTRO.format(starts=len(QUICK_STARTS), drawn=drawn_summary(DRAWN)) + rst_table(
         ("loop", "worst % FS", "case", "halves % FS", "v1 peak V", "v2 peak V"), sensitivity))
 
     # the attempts
@@ -453,7 +463,8 @@ SENSITIVITY_INTRO = """Sensitivity to the drawing
 
 The chosen loop with int1's coefficient from the schematic's value down to 15 % less (extra capacitance
 across the integrating capacitor), and each adder weight 3 % either way, at 200 mVrms over every tone and
-phase and {starts} start states.
+phase and {starts} start states. The last row takes every capacitor of the divider from the extraction
+of the drawn core (model/core_coefficients.toml, written by layout/coefficients.py): {drawn}.
 All figures come from the bit-true loop, run by model/loop_choice.py.
 
 """

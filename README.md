@@ -107,7 +107,7 @@ the clock generator, the dither register and the switch drivers.
 
 ## Drawn core
 
-`layout/divider_sc.py` draws divider_sc with gdstk (`make layout`; 436 x 713 um): one common-centroid array
+`layout/divider_sc.py` draws divider_sc with gdstk (`make layout`; 439 x 727 um): one common-centroid array
 of the integrators' other branches and the adders (5 um MIM units in a ring of dummies, copies A and B
 interleaved) under a row of the 126 switch leaves of `layout/leaves.py` with a channel of straight met3
 tracks on each side, and beside the row an array of int1's reference and input units alone, one column a
@@ -116,7 +116,14 @@ passes Magic and KLayout DRC and netgen LVS on it and extracts it; its own row (
 built yet. The extraction puts 31 to 33 fF on each reference top plate besides its own capacitor, about
 twice the 17 fF budget of the design review (the first drawing put 132 to 185 fF there, note "Channel
 routing of the drawn core loads the reference plates"). So the benches still simulate the schematic core
-with its wire estimates, and the bit-density row is not yet taken on the extracted core.
+with its wire estimates, and the bit-density row is not yet taken on the extracted core. In the array the integrators'
+integrating branches have a vss shield track and spine between their two plates' tracks, which took int1's
+parasitic across the plates from 191 to 96 fF and int2's from 148 to 37 fF. `make coefficients` reads the
+extraction and prints the loop's coefficients as drawn: int1's is 0.965 of the schematic's, but int2's is
+1.79 (its 2-unit input branches carry 1.8 Cu across their plates) and the adder's x and dither shares are
+1.39 and 1.27 of 3:17:46:4, so it fails. The bit-true loop with these capacitors reads the 200 mVrms rows
+of the sensitivity table of `doc/loop_choice.rst` within +1.982 % FS against +0.150 % FS with the schematic's
+(those rows run on their own; `make loop` adds the row to the table).
 
 ![divider_sc as drawn (layout/plot.py)](doc/layout_divider_sc.png)
 
