@@ -95,7 +95,9 @@ def build():
     moved = {f"{t}__{b}" for (t, b) in ref}
     assignment = [[None if cell in moved else cell for cell in row] for row in assignment]
     nets = {k: v for k, v in nets.items() if k not in moved}
-    arr, info = mim.array(22, 24, assignment, nets=nets, dummy="vss", name="divider_mim")
+    # every branch gets a vss track and spine between its plates' tracks: side by side they put 1.7 to
+    # 3.6 Cu across each branch, 90 % more than int2's 2 input units and 57 % more than the adder's 3 for x
+    arr, info = mim.array(22, 24, assignment, nets=nets, dummy="vss", name="divider_mim", shielded=sorted(set(nets.values())))
     top = gdstk.Cell("divider_sc")
     top.add(gdstk.Reference(arr))
     (ax0, ay0), (ax1, ay1) = info["bbox"]
