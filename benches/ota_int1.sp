@@ -123,8 +123,9 @@ xs25 lbrp vcmi p2 0 nswitch
 xs26 lbn on p2d p2db vdd 0 tgate
 xs27 lbn vcm p1d p1db vdd 0 tgate
 xs28 lbrn vcmi p2 0 nswitch
-cwop op 0 20f
-cwon on 0 20f
+
+* the drawn core's extracted C on the virtual grounds and outputs
+.include benches/ota_int1_loads.inc
 
 * operating point only: virtual grounds and CMFB held through 1 TOhm, open above 10 Hz
 eservp servop 0 value={v(vcmi) - (v(op)-v(on))}

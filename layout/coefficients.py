@@ -10,6 +10,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 import loop  # noqa: E402
 
 NETLIST = os.path.join(ROOT, "build", "signoff", "divider_sc", "netlists", "divider_sc.spice")
+INT1_LOADS = os.path.join(ROOT, "benches", "ota_int1_loads.inc")
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 COPIES = ("a", "b")
 SIDES = ("p", "n")
@@ -197,14 +198,36 @@ def toml_text(drawn, netlist):
     return "\n".join(lines) + "\n"
 
 
+def int1_loads(coupling, netlist):
+    """int1 bench include: the extraction's C among int1's four nodes, and the rest of each node's C to ground."""
+    names = {"vg1p": "vgp", "vg1n": "vgn", "o1p": "op", "o1n": "on"}
+    lines = ["* layout/coefficients.py generated this file from the extraction of the drawn core; do not edit",
+             f"* {os.path.relpath(netlist, ROOT)}: C among int1's virtual grounds and outputs, and the rest of each",
+             "* node's C to ground (the other nets are quiet or ground for the loop gain)"]
+    nets = list(names)
+    for k, a in enumerate(nets):
+        for b in nets[k + 1:]:
+            value = coupling.get(frozenset((a, b)), 0.0)
+            lines.append(f"cx{names[a]}{names[b]} {names[a]} {names[b]} {value * 1e15:.2f}f")
+    for a in nets:
+        if not any(a in pair for pair in coupling):
+            raise ValueError(f"no parasitic C on {a}")
+        rest = sum(v for pair, v in coupling.items() if a in pair and not pair <= set(nets))
+        lines.append(f"cx{names[a]} {names[a]} 0 {rest * 1e15:.2f}f")
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print and check the drawn core's loop coefficients and "
                                                  "write them for loop.drawn_core(); exit 1 on a value outside")
     parser.add_argument("--netlist", default=NETLIST)
     parser.add_argument("--output", default=loop.CORE_COEFFICIENTS)
+    parser.add_argument("--int1-loads", default=INT1_LOADS)
     args = parser.parse_args(argv)
     try:
-        drawn = coefficients(*parse(args.netlist))
+        units, coupling = parse(args.netlist)
+        drawn = coefficients(units, coupling)
+        loads = int1_loads(coupling, args.netlist)
     except (OSError, ValueError, LookupError) as error:
         print(f"coefficients: {error}", file=sys.stderr)
         return 2
@@ -214,6 +237,9 @@ def main(argv=None):
     with open(args.output, "w") as handle:
         handle.write(toml_text(drawn, args.netlist))
     print(f"wrote {os.path.relpath(args.output, ROOT)}")
+    with open(args.int1_loads, "w") as handle:
+        handle.write(loads)
+    print(f"wrote {os.path.relpath(args.int1_loads, ROOT)}")
     found = outside(drawn)
     for line in found:
         print(f"OUTSIDE {line}")

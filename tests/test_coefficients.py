@@ -29,7 +29,8 @@ def variant(tmp_path, old, new=None):
 
 
 def run(tmp_path, netlist, capsys):
-    status = coefficients.main(["--netlist", netlist, "--output", str(tmp_path / "core.toml")])
+    status = coefficients.main(["--netlist", netlist, "--output", str(tmp_path / "core.toml"),
+                                "--int1-loads", str(tmp_path / "loads.inc")])
     captured = capsys.readouterr()
     return status, captured.out + captured.err
 
@@ -122,3 +123,18 @@ def test_drawn_core_needs_every_field(tmp_path, capsys):
 def test_committed_drawn_core_loads():
     params = loop.drawn_core()
     assert params.int1_integrating > loop.LoopParameters().int1_integrating
+
+
+def test_int1_loads_split_the_four_nodes_from_the_rest():
+    units, coupling = coefficients.parse(CASE)
+    text = coefficients.int1_loads(coupling, CASE)
+    values = {line.split()[0]: line.split()[3] for line in text.splitlines() if line.startswith("cx")}
+    across = coupling[frozenset(("vg1p", "o1n"))] * 1e15
+    rest = sum(v for pair, v in coupling.items() if "vg1p" in pair and not pair <= {"vg1p", "vg1n", "o1p", "o1n"})
+    assert values["cxvgpon"] == f"{across:.2f}f"
+    assert values["cxvgp"] == f"{rest * 1e15:.2f}f"
+
+
+def test_int1_loads_need_parasitics_on_each_node():
+    with pytest.raises(ValueError):
+        coefficients.int1_loads({frozenset(("vg1p", "o1n")): 1e-15}, CASE)
