@@ -198,22 +198,40 @@ def toml_text(drawn, netlist):
     return "\n".join(lines) + "\n"
 
 
+# int1's nodes in its bench, and the next stage's top plates that sample each bench node (int2's input
+# and the adder's v1 plate of each copy)
+INT1_NODES = {"vg1p": "vgp", "vg1n": "vgn", "o1p": "op", "o1n": "on"}
+NEXT_STAGE = {"lp": (("s2anl", "s2anr"), ("aavp", "aapg")), "ln": (("s2apl", "s2apr"), ("aavn", "aang")),
+              "lbp": (("s2bnl", "s2bnr"), ("abvp", "abpg")), "lbn": (("s2bpl", "s2bpr"), ("abvn", "abng"))}
+
+
 def int1_loads(coupling, netlist):
-    """int1 bench include: the extraction's C among int1's four nodes, and the rest of each node's C to ground."""
-    names = {"vg1p": "vgp", "vg1n": "vgn", "o1p": "op", "o1n": "on"}
+    """int1 bench include: the extraction's C among int1's four nodes, the rest of each node's C to ground,
+    and the C of the next stage's top plates besides the C across their own plates."""
     lines = ["* layout/coefficients.py generated this file from the extraction of the drawn core; do not edit",
-             f"* {os.path.relpath(netlist, ROOT)}: C among int1's virtual grounds and outputs, and the rest of each",
-             "* node's C to ground (the other nets are quiet or ground for the loop gain)"]
-    nets = list(names)
+             f"* {os.path.relpath(netlist, ROOT)}: C among int1's virtual grounds and outputs, the rest of each",
+             "* node's C to ground (the other nets are quiet or ground for the loop gain), and the next stage's",
+             "* top-plate C to ground besides the C across its plates"]
+    nets = list(INT1_NODES)
+
+    def present(net):
+        if not any(net in pair for pair in coupling):
+            raise ValueError(f"no parasitic C on {net}")
+
     for k, a in enumerate(nets):
+        present(a)
         for b in nets[k + 1:]:
             value = coupling.get(frozenset((a, b)), 0.0)
-            lines.append(f"cx{names[a]}{names[b]} {names[a]} {names[b]} {value * 1e15:.2f}f")
+            lines.append(f"cx{INT1_NODES[a]}{INT1_NODES[b]} {INT1_NODES[a]} {INT1_NODES[b]} {value * 1e15:.2f}f")
     for a in nets:
-        if not any(a in pair for pair in coupling):
-            raise ValueError(f"no parasitic C on {a}")
         rest = sum(v for pair, v in coupling.items() if a in pair and not pair <= set(nets))
-        lines.append(f"cx{names[a]} {names[a]} 0 {rest * 1e15:.2f}f")
+        lines.append(f"cx{INT1_NODES[a]} {INT1_NODES[a]} 0 {rest * 1e15:.2f}f")
+    for node, plates in NEXT_STAGE.items():
+        total = 0.0
+        for top, bottom in plates:
+            present(top)
+            total += sum(v for pair, v in coupling.items() if top in pair and pair != frozenset((top, bottom)))
+        lines.append(f"cx{node} {node} 0 {total * 1e15:.2f}f")
     return "\n".join(lines) + "\n"
 
 
