@@ -5,9 +5,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: run test signoff pytest layout tables loop timing crossings clean
 
-# whole converter at tt, 100 mVrms 1 kHz sine
+# whole converter at tt, 100 mVrms 1 kHz sine: figures and run folder (build/run) at the end
 run:
-	signoff sim signoff/trms.toml converter --corner tt
+	$(PYTHON) benches/main_job.py --out build/run
 
 # every configuration in signoff/, then the measurement tests
 test: signoff pytest

@@ -12,9 +12,11 @@ ibias vdd ibias 5u
 vclock clocksource 0 pulse(0 {vdd} {2/fs} 5n 5n {0.5/fs-5n} {1/fs})
 rclock clocksource clk 1k
 
-* 1 kHz sine from a zero crossing, 1 kOhm a side
-vinp inps 0 dc {vdd/2} sin({vdd/2} {rms*0.7071068} 1k 0 0 0)
-vinn inns 0 dc {vdd/2} sin({vdd/2} {-rms*0.7071068} 1k 0 0 0)
+* 1 kHz sine, 1 kOhm a side
+* Phase -22.5 degrees: both ends of the reading window (62.5 us, 2.0625 ms) fall on zero crossings, where the
+* share of int1's unconverted charge in the charge sums, x*v1/(a1*K*y), is nil.
+vinp inps 0 dc {vdd/2} sin({vdd/2} {rms*0.7071068} 1k 0 0 -22.5)
+vinn inns 0 dc {vdd/2} sin({vdd/2} {-rms*0.7071068} 1k 0 0 -22.5)
 rinp inps inp 1k
 rinn inns inn 1k
 
