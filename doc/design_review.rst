@@ -286,8 +286,10 @@ the order, the adder, the dither's source and the overload path stay, so no furt
      - high
      - Windows that end on zero crossings (or the end terms taken out), the solver pair repeated on them at
        every corner, and an ff_hot column in the budget.
-     - The converter bench on zero-crossing windows and the solver ladder at every corner.
-     - open: the exact reading and the solver ladder
+     - The converter bench on zero-crossing windows (commit c7563cd: -0.46 % at tt, -0.41 % at ss_cold,
+       -0.57 % at ff_hot), the bit-true spread of both windows (tests/test_window.py: 0.17 % and 0.04 %), and
+       the solver ladder at every corner.
+     - built: the zero-crossing window; open: the solver ladder and the ff_hot column of the budget
    * - DR25
      - The crest grid read one 1.024 s window, a clipped sine of crest factor 1.13, one crest-factor-3
        pulse and phases half a sample apart; other pulses and tones read outside 0.2 % FS.

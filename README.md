@@ -71,6 +71,14 @@ Each transistor figure is from the clean-clone CI run (`signoff run` of the conf
 | filter_settling | at most 0.05 % | 0.0044 % | 0.014 % | 0.0032 % | schematic, bench ota_filter |
 | prbs_sequence (the project's own row) | 0 wrong bits | 0 | 0 | 0 | schematic, bench prbs, 80 bits from rst |
 
+The converter bench's sine now starts at -22.5 degrees, so that both ends of the reading window fall on zero
+crossings, where the share of int1's unconverted charge in the charge sums, x*v1/(a1*K*y) at each end, is nil. On
+that window (`signoff sim` of the converter on commit c7563cd, schematic, the three corners side by side) the
+reading is -0.46 % at tt, -0.41 % at ss_cold and -0.57 % at ff_hot, against -0.44, -0.44 and -0.81 % on the old
+window, with 407, 356 and 472 uW; the runs took 1675, 1496 and 1577 s. In the bit-true loop, the readings of
+512-cycle windows from 16 random integrator and dither start states spread by 0.17 % with both ends at 22.5
+degrees and by 0.04 % on zero crossings (`tests/test_window.py`).
+
 Against the previous loop (run of commit 34fa9e0) the reading fell by 0.12 to 0.14 % at every corner. The
 bit-true loop shows the cause: copy B's dither bit is copy A's next bit, so the dither takes a little more
 charge from the averaging pins than Cd (1 - Cd/total), and the sine reads 0.18 % lower than with an
@@ -158,7 +166,7 @@ On a fresh machine, two commands set up and run everything:
 
 | command | what it does |
 |---|---|
-| `make run` | the main job: the whole converter at tt, 100 mVrms at 1 kHz, 512 cycles |
+| `make run` | the main job: the whole converter at tt, 100 mVrms at 1 kHz, 512 cycles, in `build/run`. It says first that it takes about 30 minutes, passes on what `signoff sim` prints, and ends with reading_error_pct, power_uw and the run folder; it exits 0 once the converter has printed both figures (signoff sim itself exits 1 while the agreement row has no figure) |
 | `bash .ci/run` | the tests: installs what it uses, then `make test`, which draws the core (`make layout`), runs `signoff run` whole on each configuration in `signoff/` and the pytest cases of the measurement code |
 
 Further make targets, outside CI: `make loop` regenerates the loop study, `make tables` the gm/ID and delay
