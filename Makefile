@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: run test signoff pytest layout coefficients tables loop timing crossings clean
 
 # whole converter at tt, 100 mVrms 1 kHz sine: figures and run folder (build/run) at the end
-run:
+run: layout
 	$(PYTHON) benches/main_job.py --out build/run
 
 # every configuration in signoff/, then the measurement tests
