@@ -245,7 +245,8 @@ xss2bn2 s2bnl vcm p1d p1db vdd vss tgate
 xss2bn3 s2bnr vg2n p1 vss nswitch
 
 * int2 integrating, shared
-* 11 units: a2 of 2/11, and v2's adder weight of 46 keeps a1*a2*w2 of the NTF
+* 12 units: the drawing puts 0.37 units across int2's input plates and 0.7 across these, so a2 is
+* 2.37/12.7, within 3 % of the loop's 2/11; v2's adder weight of 46 keeps a1*a2*w2 of the NTF
 xci2p0 o2n vg2p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xci2p1 o2n vg2p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xci2p2 o2n vg2p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -257,6 +258,7 @@ xci2p7 o2n vg2p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xci2p8 o2n vg2p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xci2p9 o2n vg2p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xci2p10 o2n vg2p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xci2p11 o2n vg2p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xci2n0 o2p vg2n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xci2n1 o2p vg2n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xci2n2 o2p vg2n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -268,6 +270,7 @@ xci2n7 o2p vg2n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xci2n8 o2p vg2n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xci2n9 o2p vg2n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xci2n10 o2p vg2n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xci2n11 o2p vg2n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * integrator reset
 xsrst0 vg1p vcmi rs vss nswitch

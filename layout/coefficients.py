@@ -14,7 +14,7 @@ INT1_LOADS = os.path.join(ROOT, "benches", "ota_int1_loads.inc")
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 COPIES = ("a", "b")
 SIDES = ("p", "n")
-SCHEMATIC = loop.LoopParameters()
+CHOSEN = loop.LoopParameters()     # the chosen loop of the crest grid
 # the integrating capacitor each side's input charges: vg1p's is o1n to vg1p, and so on
 INTEGRATING = {"int1": {"p": ("o1n", "vg1p"), "n": ("o1p", "vg1n")},
                "int2": {"p": ("o2n", "vg2p"), "n": ("o2p", "vg2n")}}
@@ -97,11 +97,11 @@ def adder(units, coupling, copy, side):
 
 
 def coefficients(units, coupling):
-    """Every branch in Cu and every ratio to the schematic's, keyed by (copy, side).
+    """Every branch in Cu and every ratio to the chosen loop's, keyed by (copy, side).
 
     A branch is its MIM units plus the parasitic C between its two nets over loop.UNIT (53 fF; the kit's
     typical model gives 53.3 fF for a 5 um unit). The ratios are int1's and int2's coefficients (input
-    over integrating) and each adder weight's share of wx + w1 + w2 + Cd, each over the schematic's.
+    over integrating) and each adder weight's share of wx + w1 + w2 + Cd, each over the chosen loop's.
     Magic also puts about 2.2 fF between the plates of every unit (its met4 pad's fringe onto its own
     bottom plate), so every branch reads about 4 % over its units; the ratios carry it alike.
     """
@@ -120,15 +120,15 @@ def coefficients(units, coupling):
             drawn[(copy, side)] = values
     # the reference takes either side's integrating capacitor by the bit: their mean
     int1_mean = sum(drawn[(c, s)]["int1_integrating"] for c in COPIES for s in SIDES) / 4
-    schematic = SCHEMATIC.copies[0]
-    weights = {"wx": SCHEMATIC.wx, "w1": SCHEMATIC.w1, "w2": SCHEMATIC.w2, "dither": schematic.dither}
+    chosen = CHOSEN.copies[0]
+    weights = {"wx": CHOSEN.wx, "w1": CHOSEN.w1, "w2": CHOSEN.w2, "dither": chosen.dither}
     for values in drawn.values():
         values["a1 input"] = (values["int1_input"] / values["int1_integrating"]) / (
-            schematic.int1_input / SCHEMATIC.int1_integrating)
+            chosen.int1_input / CHOSEN.int1_integrating)
         values["a1 reference"] = (values["int1_reference"] / int1_mean) / (
-            schematic.int1_reference / SCHEMATIC.int1_integrating)
+            chosen.int1_reference / CHOSEN.int1_integrating)
         values["a2"] = (values["int2_input"] / values["int2_integrating"]) / (
-            schematic.int2_input / SCHEMATIC.int2_integrating)
+            chosen.int2_input / CHOSEN.int2_integrating)
         total = sum(values[name] for name in ADDER)
         for name in ADDER:
             values[f"{name} share"] = (values[name] / total) / (weights[name] / sum(weights.values()))
@@ -137,14 +137,14 @@ def coefficients(units, coupling):
 
 def outside(drawn):
     """Every ratio outside the range the bit-true loop was run over (doc/loop_choice.rst, sensitivity):
-    int1's 0.85 to 1.0, int2's the schematic's alone, the adder shares within 3 %."""
+    int1's 0.85 to 1.0, int2's the chosen value alone, the adder shares within 3 %."""
     ranges = {"a1 input": INT1_RANGE, "a1 reference": INT1_RANGE, "a2": INT2_RANGE,
               **{f"{name} share": (1 - ADDER_TOLERANCE, 1 + ADDER_TOLERANCE) for name in ADDER}}
     found = []
     for (copy, side), values in drawn.items():
         for name, (low, high) in ranges.items():
             if not low - PRINTED <= values[name] <= high + PRINTED:
-                found.append(f"{name} of {copy}{side}: {values[name]:.3f} of the schematic's, "
+                found.append(f"{name} of {copy}{side}: {values[name]:.3f} of the chosen loop's, "
                              f"outside {low:g} to {high:g}")
     return found
 
@@ -153,25 +153,25 @@ ROWS = [("int1 input (s1)", "int1_input", "int1_input"), ("int1 reference (r1)",
         ("int1 integrating", "int1_integrating", "int1_integrating"), ("int2 input (s2)", "int2_input", "int2_input"),
         ("int2 integrating", "int2_integrating", "int2_integrating"), ("adder wx", "wx", "wx"), ("adder w1", "w1", "w1"),
         ("adder w2", "w2", "w2"), ("adder Cd", "dither", "dither"), ("adder node parasitic", "parasitic", None),
-        ("int1 a1 / schematic", "a1 input", None), ("int1 reference / schematic", "a1 reference", None),
-        ("int2 a2 / schematic", "a2", None), ("wx share / schematic", "wx share", None),
-        ("w1 share / schematic", "w1 share", None), ("w2 share / schematic", "w2 share", None),
-        ("Cd share / schematic", "dither share", None)]
+        ("int1 a1 / loop", "a1 input", None), ("int1 reference / loop", "a1 reference", None),
+        ("int2 a2 / loop", "a2", None), ("wx share / loop", "wx share", None),
+        ("w1 share / loop", "w1 share", None), ("w2 share / loop", "w2 share", None),
+        ("Cd share / loop", "dither share", None)]
 
 
-def schematic_value(field):
+def chosen_value(field):
     if field is None:
         return ""
-    copy = SCHEMATIC.copies[0]
-    return f"{getattr(copy, field) if hasattr(copy, field) else getattr(SCHEMATIC, field):g}"
+    copy = CHOSEN.copies[0]
+    return f"{getattr(copy, field) if hasattr(copy, field) else getattr(CHOSEN, field):g}"
 
 
 def table(drawn):
     keys = [(c, s) for c in COPIES for s in SIDES]
-    lines = [f"{'branch, Cu of ' + format(loop.UNIT * 1e15, 'g') + ' fF':<28}{'schematic':>10}"
+    lines = [f"{'branch, Cu of ' + format(loop.UNIT * 1e15, 'g') + ' fF':<28}{'loop':>10}"
              + "".join(f"{c + s:>9}" for c, s in keys)]
     for label, name, field in ROWS:
-        lines.append(f"{label:<28}{schematic_value(field):>10}" + "".join(f"{drawn[k][name]:9.3f}" for k in keys))
+        lines.append(f"{label:<28}{chosen_value(field):>10}" + "".join(f"{drawn[k][name]:9.3f}" for k in keys))
     return "\n".join(lines)
 
 
