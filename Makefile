@@ -12,6 +12,7 @@ run:
 # every configuration in signoff/, then the measurement tests
 test: signoff pytest
 
+# each configuration's run and wall times, and the drawn core's balance at each corner
 signoff: layout
 	@echo "== signoff/pending"; cat signoff/pending
 	@for config in $(CONFIGS); do \
@@ -19,6 +20,9 @@ signoff: layout
 		signoff run $$config; status=$$?; \
 		$(PYTHON) benches/walltime.py $$(basename $$config .toml); \
 		[ $$status -eq 0 ] || exit $$status; \
+		if [ $$config = signoff/divider_sc.toml ]; then \
+			$(PYTHON) benches/spread.py divider_sc balance || exit 1; \
+		fi; \
 	done
 
 # the drawn core, divider_sc, and its netlist less the undrawn wire estimates, for DRC, LVS and extraction

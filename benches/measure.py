@@ -311,6 +311,132 @@ def packets_command(args):
     return "reading_share_pct", 50 * (np.mean(dac_errors) - np.mean(ref_errors))
 
 
+def zero_crossings(t, v, rising):
+    """Times at which v crosses zero, rising or falling, by linear interpolation."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    above = v > 0
+    where = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    share = v[where] / (v[where] - v[where + 1])
+    return t[where] + share * (t[where + 1] - t[where])
+
+
+def quiet_bounds(t, phase, other, supply, after, count):
+    """Middles of the non-overlap gaps before the first count rises of phase after the time given.
+
+    A gap runs from the other phase's delayed fall to this phase's rise, when no switch of the core conducts."""
+    half = np.asarray(supply, dtype=float) / 2
+    rises = zero_crossings(t, np.asarray(phase) - half, True)
+    falls = zero_crossings(t, np.asarray(other) - half, False)
+    rises = rises[rises > after][:count]
+    if len(rises) < count:
+        raise ValueError(f"{len(rises)} phase rises after {after}, not {count}")
+    bounds = []
+    for rise in rises:
+        before = falls[falls < rise]
+        if not len(before):
+            raise ValueError(f"no fall of the other phase before the rise at {rise}")
+        bounds.append((before[-1] + rise) / 2)
+    return np.array(bounds)
+
+
+def core_halves(columns, args):
+    """Bounds of the half cycles: first[k] to second[k] holds p1, second[k] to first[k + 1] holds p2."""
+    t = columns["time"]
+    supply = columns[args.supply]
+    first = quiet_bounds(t, columns[args.p1], columns[args.p2d], supply, args.t0, args.cycles + 1)
+    second = quiet_bounds(t, columns[args.p2], columns[args.p1d], supply, first[0], args.cycles)
+    if np.any(second <= first[:-1]) or np.any(second >= first[1:]):
+        raise ValueError("the p2 gaps do not alternate with the p1 gaps")
+    return first, second
+
+
+def half_charges(t, q, first, second):
+    """Mean charge of a cumulative record in the p1 halves and in the p2 halves."""
+    at = lambda times: np.interp(times, t, q)
+    return float(np.mean(at(second) - at(first[:-1]))), float(np.mean(at(first[1:]) - at(second)))
+
+
+def copy_charges(columns, args):
+    """Charge per transfer of each copy: copy A samples y in p1 and transfers in p2, copy B the reverse.
+
+    Each value is (charge from the reference pins while the copy samples, charge into int1 while it transfers)."""
+    first, second = core_halves(columns, args)
+    t = columns["time"]
+    ref_p1, ref_p2 = half_charges(t, columns[args.ref], first, second)
+    vg_p1, vg_p2 = half_charges(t, columns[args.vg], first, second)
+    return {"a": (ref_p1, vg_p2), "b": (ref_p2, vg_p1)}
+
+
+def core_copy(zero, ypoint, xpoint, y, x):
+    """cL_eff and K_eff of one copy from its (reference, int1) charges at zero, y alone and x alone.
+
+    With the copy steered to d = 1 the reference takes charge out of int1 that the input puts in, so K_eff
+    is minus the ratio of int1's charge per volt of y to its charge per volt of x."""
+    if y == 0 or x == 0:
+        raise ValueError("the y and x points must differ from zero")
+    c_load = (ypoint[0] - zero[0]) / y
+    per_y = (ypoint[1] - zero[1]) / y
+    per_x = (xpoint[1] - zero[1]) / x
+    if not c_load > 0:
+        raise ValueError(f"reference pins take {c_load} C/V: wrong sign or no charge")
+    if per_x == 0 or not -per_y / per_x > 0:
+        raise ValueError(f"int1 takes {per_y} C/V of y and {per_x} C/V of x: the reference does not subtract")
+    return c_load, -per_y / per_x
+
+
+def gain_error_pct(units, balances):
+    """Reading error in % that each balance K_eff*cL_eff/Cu sets against the DAC's units; the worst, sign kept."""
+    errors = [50 * (units / balance - 1) for balance in balances]
+    return max(errors, key=abs)
+
+
+def split_pct(first, second):
+    return 100 * abs(first - second) / ((first + second) / 2)
+
+
+def dac_units(path, groups):
+    """Unit MIM capacitors in each group of instances (name prefix); every group must hold the same count."""
+    if not os.path.isfile(path):
+        raise ValueError(f"missing file {path}")
+    counts = dict.fromkeys(groups, 0)
+    with open(path) as handle:
+        for line in handle:
+            words = line.lower().split()
+            for group in groups:
+                if words and words[0].startswith("x" + group) and words[0][len(group) + 1:].isdigit():
+                    if words[3:6] != ["sky130_fd_pr__cap_mim_m3_1", "w=5", "l=5"]:
+                        raise ValueError(f"{words[0]} in {path} is not a 5 x 5 um MIM unit")
+                    counts[group] += 1
+    if len(set(counts.values())) != 1 or not counts[groups[0]]:
+        raise ValueError(f"unit counts {counts} in {path} are not one positive count")
+    return counts[groups[0]]
+
+
+def core_command(args):
+    names = ["time", args.ref, args.vg, args.unit, args.p1, args.p2, args.p1d, args.p2d, args.supply]
+    zero, ypoint, xpoint = (read_wrdata(run_file(path), names) for path in (args.zero, args.ypoint, args.xpoint))
+    units = dac_units(args.dac, args.dac_groups)
+    # the meters start empty at time zero, which the record may leave out
+    c_unit = zero[args.unit][-1] / args.cap_volts
+    if not c_unit > 0:
+        raise ValueError(f"unit capacitor reads {c_unit} F")
+    charges = [copy_charges(record, args) for record in (zero, ypoint, xpoint)]
+    loads, balances = [], []
+    for copy in ("a", "b"):
+        c_load, ratio = core_copy(*(record[copy] for record in charges), args.y, args.x)
+        loads.append(c_load)
+        balances.append(ratio * c_load / c_unit)
+        print(f"cl_eff_{copy}_ff = {1e15 * c_load:.6g}")
+        print(f"ratio_{copy} = {ratio:.6g}")
+        print(f"balance_units_{copy} = {balances[-1]:.6g}")
+    print(f"c_unit_ff = {1e15 * c_unit:.6g}")
+    print(f"cm_units = {units}")
+    print(f"balance_units = {np.mean(balances):.6g}")
+    print(f"copy_split_pct = {split_pct(*loads):.6g}")
+    return "core_gain_error_pct", gain_error_pct(units, balances)
+
+
 def margin_command(args):
     margins = []
     for path in args.file:
@@ -401,6 +527,25 @@ def parser():
     packets.add_argument("--cpb", type=float, default=25e-15, help="pin-side plate parasitic of each IDCT set, as the budget counts it")
     packets.add_argument("--lead", type=float, default=1e-8, help="time before the phase's end at which the adder is read")
     packets.set_defaults(run=packets_command)
+
+    core = commands.add_parser("core", help="cL_eff and K_eff of the divider core's copies against the DAC's units")
+    core.add_argument("zero", help="wrdata record at x = y = 0")
+    core.add_argument("ypoint", help="record at y alone")
+    core.add_argument("xpoint", help="record at x alone")
+    core.add_argument("--y", type=float, required=True, help="differential y of the y record")
+    core.add_argument("--x", type=float, required=True, help="differential x of the x record")
+    core.add_argument("--t0", type=float, required=True, help="time after which the first counted p1 rises")
+    core.add_argument("--cycles", type=int, required=True)
+    core.add_argument("--dac", required=True, help="netlist of the multiplying DAC, whose units are counted")
+    core.add_argument("--dac-groups", nargs="+", default=["cmap", "cman", "cmbp", "cmbn"],
+                      help="instance prefixes of the DAC's copies and sides")
+    # columns: charges from the reference pins and into int1's virtual grounds (p less n), the unit, the phases
+    for column in ("ref=q_ref", "vg=q_vg1", "unit=q_cu", "p1=v(p1)", "p2=v(p2)", "p1d=v(p1d)", "p2d=v(p2d)",
+                   "supply=v(vdd)"):
+        name, default = column.split("=")
+        core.add_argument("--" + name, default=default)
+    core.add_argument("--cap-volts", type=float, default=1.0, help="step on the unit capacitor")
+    core.set_defaults(run=core_command)
 
     margin = commands.add_parser("margin", help="phase margin of an ac loop gain")
     margin.add_argument("file", nargs="+")

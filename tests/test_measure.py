@@ -325,3 +325,107 @@ def test_phase_samples_follow_the_decisions():
     first, second = measure.decision_samples(0.0, 4e-6, 2)
     assert signs[0] == pytest.approx(first + 2e-6)
     assert adders[1] == pytest.approx(second + 3e-6 - 1e-8)
+
+
+# divider core
+
+CORE = ["--y", "0.1", "--x", "0.1", "--t0", str(0.5 * PERIOD), "--cycles", "4"]
+
+
+def core_args(zero="core_zero.txt", ypoint="core_y.txt", xpoint="core_x.txt"):
+    return measure.parser().parse_args(["core", case(zero), case(ypoint), case(xpoint), *CORE,
+                                        "--dac", case("core_dac.spice")])
+
+
+def test_core_reads_each_copy_and_the_worse_gain_error(capsys):
+    args = core_args()
+    name, value = args.run(args)
+    printed = capsys.readouterr().out
+    # copy A: 1.2 pF at K_eff 5.2, 124.8 units; copy B: 1.25 pF at 4.8, 120 units; 119 DAC units
+    for line in ("cl_eff_a_ff = 1200", "cl_eff_b_ff = 1250", "ratio_a = 5.2", "ratio_b = 4.8",
+                 "balance_units = 122.4", "c_unit_ff = 50", "cm_units = 119", "copy_split_pct = 4.08163"):
+        assert line in printed
+    assert name == "core_gain_error_pct"
+    assert value == pytest.approx(50 * (119 / 124.8 - 1))
+
+
+def test_core_zero_point_takes_out_the_injection():
+    args = core_args()
+    charges = [measure.copy_charges(measure.read_wrdata(path, ["time", "q_ref", "q_vg1", "v(p1)", "v(p2)",
+                                                               "v(p1d)", "v(p2d)", "v(vdd)"]), args)
+               for path in (case("core_zero.txt"), case("core_y.txt"), case("core_x.txt"))]
+    assert charges[0]["a"] == pytest.approx((3e-15, 1e-15))
+    assert charges[0]["b"] == pytest.approx((-2e-15, 4e-15))
+    assert measure.core_copy(*(record["b"] for record in charges), 0.1, 0.1) == pytest.approx((1.25e-12, 4.8))
+
+
+def test_core_with_the_reference_adding_fails():
+    args = core_args(ypoint="core_adding.txt")
+    with pytest.raises(ValueError, match="does not subtract"):
+        args.run(args)
+
+
+def test_core_with_the_points_swapped_fails():
+    args = core_args(ypoint="core_x.txt", xpoint="core_y.txt")
+    with pytest.raises(ValueError):
+        args.run(args)
+
+
+def test_core_copy_signs():
+    assert measure.core_copy((0, 0), (1.2e-13, -1.04e-13), (0, 2e-14), 0.1, 0.1) == pytest.approx((1.2e-12, 5.2))
+    with pytest.raises(ValueError):
+        measure.core_copy((0, 0), (-1.2e-13, -1.04e-13), (0, 2e-14), 0.1, 0.1)
+    with pytest.raises(ValueError):
+        measure.core_copy((0, 0), (1.2e-13, -1.04e-13), (0, 0), 0.1, 0.1)
+
+
+@pytest.mark.parametrize("balances, expected", [
+    ((124.8, 120.0), 50 * (119 / 124.8 - 1)),
+    ((120.0, 124.8), 50 * (119 / 124.8 - 1)),
+    ((118.0, 119.5), 50 * (119 / 118 - 1)),
+    ((119.5, 118.0), 50 * (119 / 118 - 1)),
+])
+def test_gain_error_takes_the_larger_magnitude_with_its_sign(balances, expected):
+    assert measure.gain_error_pct(119, balances) == pytest.approx(expected)
+
+
+def test_split_pct():
+    assert measure.split_pct(1.2, 1.25) == pytest.approx(100 * 0.05 / 1.225)
+    assert measure.split_pct(1.25, 1.2) == pytest.approx(100 * 0.05 / 1.225)
+
+
+def test_dac_units_counted():
+    assert measure.dac_units(case("core_dac.spice"), ["cmap", "cman", "cmbp", "cmbn"]) == 119
+
+
+@pytest.mark.parametrize("name, groups", [
+    ("core_dac_uneven.spice", ["cmap", "cman", "cmbp", "cmbn"]),
+    ("core_dac.spice", ["cmxp"]),
+    ("core_dac.spice", ["ciap"]),
+    ("absent.spice", ["cmap"]),
+])
+def test_dac_units_rejects(name, groups):
+    with pytest.raises(ValueError):
+        measure.dac_units(case(name), groups)
+
+
+@pytest.mark.parametrize("words", [
+    ("core_no_vg.txt", "core_y.txt", "core_x.txt", "core_dac.spice"),
+    ("core_zero.txt", "absent.txt", "core_x.txt", "core_dac.spice"),
+    ("core_zero.txt", "core_y.txt", "core_x.txt", "absent.spice"),
+    ("core_zero.txt", "core_y.txt", "tran_ok.txt", "core_dac.spice"),
+])
+def test_cli_core_fails_on_missing_input(capsys, words):
+    zero, ypoint, xpoint, dac = (case(word) for word in words)
+    status, out, err = run_cli(capsys, ["core", zero, ypoint, xpoint, *CORE, "--dac", dac])
+    assert status != 0
+    assert "core_gain_error_pct" not in out
+    assert err
+
+
+def test_core_needs_the_counted_cycles_in_the_record():
+    args = measure.parser().parse_args(["core", case("core_zero.txt"), case("core_y.txt"), case("core_x.txt"),
+                                        "--y", "0.1", "--x", "0.1", "--t0", str(0.5 * PERIOD), "--cycles", "6",
+                                        "--dac", case("core_dac.spice")])
+    with pytest.raises(ValueError):
+        args.run(args)
