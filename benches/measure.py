@@ -292,6 +292,8 @@ def packet_errors(columns, args, x):
 
 def packets_command(args):
     labels = record_labels(args.file, args.x, "inputs", args.label)
+    if args.dac_units is None:
+        args.dac_units = dac_units(args.dac_netlist, DAC_GROUPS)
     names = ["time", args.dac, args.ref, args.y, args.unit, args.idct, args.d1, args.d2, args.supply, args.rect,
              *args.dither, *args.adder]
     dac_errors, ref_errors = [], []
@@ -393,6 +395,9 @@ def gain_error_pct(units, balances):
 
 def split_pct(first, second):
     return 100 * abs(first - second) / ((first + second) / 2)
+
+
+DAC_GROUPS = ["cmap", "cman", "cmbp", "cmbn"]
 
 
 def dac_units(path, groups):
@@ -519,7 +524,8 @@ def parser():
     packets.add_argument("--adder", nargs=4, default=["v(xdut.xdivider.cmpap)", "v(xdut.xdivider.cmpan)",
                                                      "v(xdut.xdivider.cmpbp)", "v(xdut.xdivider.cmpbn)"],
                          help="adder nodes A+, A-, B+, B-")
-    packets.add_argument("--dac-units", type=float, default=119, help="multiplying DAC units a side a copy")
+    packets.add_argument("--dac-units", type=float, help="multiplying DAC units a side a copy (default: counted)")
+    packets.add_argument("--dac-netlist", default="cells/filter_sc.spice", help="netlist whose DAC units are counted")
     packets.add_argument("--ref-units", type=float, default=20, help="reference units a side a copy")
     packets.add_argument("--dither-units", type=float, default=4, help="dither units a side a copy")
     packets.add_argument("--idct-units", type=float, default=6, help="IDCT squares a set")
@@ -537,7 +543,7 @@ def parser():
     core.add_argument("--t0", type=float, required=True, help="time after which the first counted p1 rises")
     core.add_argument("--cycles", type=int, required=True)
     core.add_argument("--dac", required=True, help="netlist of the multiplying DAC, whose units are counted")
-    core.add_argument("--dac-groups", nargs="+", default=["cmap", "cman", "cmbp", "cmbn"],
+    core.add_argument("--dac-groups", nargs="+", default=DAC_GROUPS,
                       help="instance prefixes of the DAC's copies and sides")
     # columns: charges from the reference pins and into int1's virtual grounds (p less n), the unit, the phases
     for column in ("ref=q_ref", "vg=q_vg1", "unit=q_cu", "p1=v(p1)", "p2=v(p2)", "p1d=v(p1d)", "p2d=v(p2d)",

@@ -47,8 +47,9 @@ ARRAY_MARGIN = 2.0   # array top (ring met3) to the first lower track edge: capm
 ROW_MARGIN = 0.6     # track edge to the row's edge: only met2 stubs cross there
 SPINE_GAP = 1.0      # from the array's last spine to the first spine of our own (>= m4.2 0.3)
 BAND_MARGIN = 3.0    # lower channel's top track to the band, and the band to the row
-REF_ORDER = ["r1apt", "r1ant", "r1bnt", "r1bpt", "s1apl", "s1anl", "s1bnl", "s1bpl"]   # top plates of the
-                     # reference array
+REF_ORDER = ["r1apt", "r1ant", "r1bnt", "r1bpt", "s1apl", "s1anl", "s1bnl", "s1bpl",
+             "aadp", "aadn", "abdp", "abdn"]   # top plates of the reference array: int1's reference and input,
+                     # and the adders' dither plates, which face y as the reference does
 DROP_GAP = 2.2       # extra gap before each local-ctl group (the tgates, the input nswitches) for its met4 drops
 ROW_X0 = 8.0         # first leaf's left edge: room on the left for the vss tie to the dummy ring
 
@@ -117,7 +118,7 @@ def build():
     rb = {b for (t, b) in ref}
     rsw = [sw for sw in switches if sw[2]["a"] in rt]
     rtg = [sw for t in REF_ORDER for sw in rsw if sw[2]["a"] == t and sw[1] == "tgate"]
-    assert len(rtg) == 2 * len(REF_ORDER)
+    assert len(rtg) == sum(3 if n.startswith("a") else 2 for n in REF_ORDER)
     rns = [sw for sw in switches if sw[2]["a"] in rb and sw[2]["a"].startswith("r1")] + \
           [sw for sw in switches if sw[2]["a"] in rb and sw[2]["a"].startswith("s1")]
     s1ns = [sw for sw in rns if sw[2]["a"].startswith("s1")]
@@ -138,9 +139,12 @@ def build():
         xplace[inst] = x
         x += width[kind] + GAP
     main_end = x
+    # the group's ctl nets that other leaves also use drop to their lower-channel track; the dither selects
+    # serve these tgates alone and are labelled on their local track
     tg_ctl = sorted({sw[2]["ctl"] for sw in rtg})
-    drops = {0: [snap(main_end + 1.0 + k * TP) for k in range(len(tg_ctl))]}
-    cols = ref_columns(drops[0][-1] + TW / 2)
+    shared = [n for n in tg_ctl if any(sw[2]["ctl"] == n for sw in main_row if sw[0] not in in_group)]
+    drops = {0: {n: snap(main_end + 1.0 + k * TP) for k, n in enumerate(shared)}}
+    cols = ref_columns(max(drops[0].values()) + TW / 2)
     for n, (cx, _) in cols["column"].items():
         pair = [sw for sw in rtg if sw[2]["a"] == n]
         for k, (inst, kind, _) in enumerate(pair):
@@ -175,7 +179,8 @@ def build():
     low_y0 = ay1 + ARRAY_MARGIN + TW / 2
     low_y = {n: snap(low_y0 + k * TP) for k, n in enumerate(low_nets)}
     # the bottom-plate nets at the channel's top, a free slot between two
-    bot_order = [b for t in BOT_SEQ for b in rb if b[:4] == t[:4]]
+    bottom = {t: b for (t, b) in ref}
+    bot_order = [bottom[t] for t in BOT_SEQ]
     for k, b in enumerate(bot_order):
         low_y[b] = snap(low_y0 + (len(low_nets) + 3 * (len(bot_order) - 1 - k)) * TP)
     low_nets = low_nets + bot_order
@@ -304,12 +309,18 @@ def build():
     for g, grp in enumerate(groups):
         first_a = snap(place_x[grp[0][0]] - GAP / 2)          # the group's first a stub column
         for k, n in enumerate(gnets[g]):
-            xd = drops[g][k] if g in drops else snap(first_a - 1.2 - k * TP)
-            assert g in drops or xd - TW / 2 > first_a - DROP_GAP - GAP + 0.3, xd
             xs_n = [sx for gg, nn, sx in ctlstubs if nn == n and gg == g]
             for sx in xs_n:
                 square(top, VIA2, sx, lvl_y[k], mim.VIA2_W)
                 square(top, M2, sx, lvl_y[k], V2_PAD)
+            if g in drops and n not in drops[g]:
+                rect(top, M3, min(xs_n) - V2_PAD / 2, lvl_y[k] - TW / 2, max(xs_n) + V2_PAD / 2, lvl_y[k] + TW / 2)
+                if n in ports and n not in labelled:
+                    top.add(gdstk.Label(n, (snap(max(xs_n)), lvl_y[k]), layer=M3_LABEL[0], texttype=M3_LABEL[1]))
+                    labelled.add(n)
+                continue
+            xd = drops[g][n] if g in drops else snap(first_a - 1.2 - k * TP)
+            assert g in drops or xd - TW / 2 > first_a - DROP_GAP - GAP + 0.3, xd
             rect(top, M3, xd - TW / 2, lvl_y[k] - TW / 2, max(xs_n) + V2_PAD / 2, lvl_y[k] + TW / 2)
             rect(top, M4, xd - TW / 2, low_y[n] - TW / 2, xd + TW / 2, lvl_y[k] + TW / 2)
             square(top, VIA3, xd, lvl_y[k], mim.VIA3_W)
@@ -341,23 +352,25 @@ def build():
 # columns left to right, mirrored about the centre so that every branch's centroid is the array's:
 # None a full dummy column (vss), "-" dummies in the input rows only, so that every reference column has
 # a column with input-row units on either side
-REF_COLS = [None, "s1apl", "r1apt", "s1bpl", "r1bpt", "-", "r1bnt", "s1bnl", "r1ant", "s1anl", None]
+REF_COLS = [None, "s1apl", "aadp", "r1apt", "s1bpl", "abdp", "r1bpt", "-",
+            "r1bnt", "abdn", "s1bnl", "r1ant", "aadn", "s1anl", None]
 REF_ROWS = 20
 INPUT_ROWS = [8, 9, 10, 11]          # the middle rows: the input units share the reference's centroid
 PAIR_DX = -1.0       # first tgate of a pair from its column's centre: the strap's via3 lands between the two
                      # a stubs (cx - 1.3, cx + 0.54), 0.54 from either via2
 REF_MARGIN = 1.5     # band to the array's top plate edge, and plate to bus: >= capm.2b 1.2, Magic capm.11 1.34
 BUS_P = 2.4          # bottom-plate buses and risers: 2.0 apart, against bottom-to-bottom coupling
-BOT_SEQ = ["r1apt", "s1apl", "s1anl", "s1bnl", "s1bpl", "r1ant", "r1bpt", "r1bnt"]   # bottom nets' buses
-                     # from the array down (risers and lower-channel slots the other way round): the input
-                     # nets together, between two reference nets, p and n of a copy side by side
+BOT_SEQ = ["r1apt", "s1apl", "s1anl", "s1bnl", "s1bpl", "r1ant", "r1bpt", "r1bnt",
+           "aadp", "aadn", "abdp", "abdn"]   # bottom nets' buses, by top plate, from the array down (risers
+                     # and lower-channel slots the other way round): the input nets together, between two
+                     # reference nets, p and n of a copy side by side, the adder nodes last
 
 
 def col_rows(n):
     """Rows that a column's units fill."""
     if n is None:
         return list(range(REF_ROWS))
-    return list(range(REF_ROWS)) if n.startswith("r1") else INPUT_ROWS
+    return list(range(REF_ROWS)) if n.startswith("r1") else INPUT_ROWS       # input and dither: 4 units
 
 
 def ref_unit():
@@ -420,7 +433,7 @@ def ref_array(top, ref, cols, bstubs, band_y, low_y, info, low):
         rect(top, M4, cx - TW / 2, ys[rows[0]] + 0.3, cx + TW / 2, band_y[n] + TW / 2)
         square(top, VIA3, cx, band_y[n], mim.VIA3_W)
         xs_n = [sx for nn, sx in bstubs if nn == n]
-        assert len(xs_n) == 2 and min(xs_n) < cx - 0.4 and max(xs_n) > cx + 0.4, (n, xs_n, cx)
+        assert len(xs_n) in (2, 3) and min(xs_n) < cx - 0.4 and max(xs_n) > cx + 0.4, (n, xs_n, cx)
         for sx in xs_n:
             square(top, VIA2, sx, band_y[n], mim.VIA2_W)
             square(top, M2, sx, band_y[n], V2_PAD)
