@@ -6,7 +6,8 @@ Floorplan, bottom to top (plain, no router):
     net spines on its left; those two (r1*, s1*) in an array of their own at the row's right end, one
     column a net under its two tgates (ref_array);
   - the lower channel: straight met3 tracks for the nets of the leaves' a and ctl pins;
-  - one row of the 126 switch leaves in the netlist's order, a gap between leaves for the met2 stubs;
+  - one row of the 126 switch leaves, a gap between leaves for the met2 stubs, the reference array's
+    tgates at its right end above their columns;
   - the upper channel: met3 tracks for the nets of the b and ctlb pins.
 A pin reaches its track by via1, a vertical met2 stub and via2. An array net's met4 spine runs up
 from the array through the channels (met4 crosses met1..met3 freely) and meets its tracks by via3.
@@ -338,8 +339,8 @@ def build():
     # names for the document plot: blocks, then the main nets where they leave the arrays
     (rx0, ry0), (rx1, ry1) = refinfo["bbox"]
     notes = [("main MIM array", ax0 + 10, (ay0 + ay1) / 2, 14),
-             ("int1 and int2 integrating, int2 input, adders", ax0 + 10, (ay0 + ay1) / 2 - 22, 7),
-             ("int1 reference", rx0, ry0 - 16, 7), ("and input", rx0, ry0 - 26, 7),
+             ("int1 and int2 integrating, int2 input, adders' x, v1, v2", ax0 + 10, (ay0 + ay1) / 2 - 22, 7),
+             ("int1 reference, input", rx0, ry0 - 16, 7), ("and dither plates", rx0, ry0 - 26, 7),
              ("switch row", ROW_X0, row_y + H + 2, 7),
              ("lower channel", ax1 + 5, low_y0, 7), ("upper channel", ROW_X0, max(up_y.values()) + 3, 7)]
     spines = [spine_x[n] for n in ("vg1p", "vg1n", "o1p", "o1n")]

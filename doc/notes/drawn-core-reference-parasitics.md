@@ -62,25 +62,44 @@ The y side was still about twice its budget (31 to 33 fF against 17 fF, 3 % of c
 benches kept the schematic core at that point.
 
 3. The band went. Each net of the reference array now has one column of its own (20 reference units, or
-   the 4 input units in the middle rows), and its two tgates sit in the switch row straight above that
+   the 4 input units in the middle rows), and its tgates sit in the switch row straight above that
    column, so that the top plate is one met4 strap up the column to a short met3 piece under its tgates.
-   The columns are mirrored about an empty centre (input A p, reference A p, input B p, reference B p,
-   centre, then the n side in mirror order), which puts every branch's centroid at the array's centre
-   and gives every reference column a column with units in the input rows on either side. The centre
-   column holds dummy units in those rows for that reason. The reference and input tgates' ctl nets
-   drop to the lower channel left of the bottom plates' risers.
+   The columns are mirrored about the centre, which puts every branch's centroid at the array's centre,
+   and every reference column has a column with units in the middle rows on either side (the centre
+   column holds dummy units there for that reason). The tgates' ctl nets drop to the lower channel left
+   of the bottom plates' risers. Each reference top plate then carried 26.3 fF, all four within 0.1 fF.
+4. The dither plates joined the reference array. The core's own row (bench core) read the extracted core
+   at 150 units against the ideal 118.9, and the cause was the adders' dither plates: they face y as the
+   reference does, and in the channel-routed main array each carried 285 fF of tracks and spines (204 fF
+   of it to vss once the main array's branches were shielded), so the dither took about 9 units of y's
+   charge where 3.78 are meant. Each dither plate (4 units) now has a column in the middle rows of the
+   reference array with its three tgates above it, and carries 13.6 fF.
+5. A met4 strap of 0.33 um in place of 0.4 um over the reference columns lowered the 16.9 fF between the
+   plates by 0.7 fF, too little to keep, so the strap stays at 0.4 um.
 
-Extraction of this drawing (`signoff run signoff/divider_sc.toml`, DRC and LVS pass), in fF besides the
-MIM devices:
+Extraction of the drawing in the tree (`signoff run signoff/divider_sc.toml`, DRC and LVS pass), in fF
+besides the MIM devices:
 
 | node | to vss | to its own other plate | to other nets | total |
 |---|---|---|---|---|
-| r1apt | 5.4 | 16.9 | 4.0 | 26.3 |
-| r1ant | 5.4 | 16.9 | 4.0 | 26.3 |
-| r1bpt | 6.7 | 16.9 | 2.7 | 26.3 |
-| r1bnt | 6.7 | 16.9 | 2.7 | 26.3 |
+| r1apt | 5.7 | 16.9 | 4.7 | 27.3 |
+| r1ant | 5.8 | 16.9 | 4.4 | 27.1 |
+| r1bpt | 7.0 | 16.9 | 3.5 | 27.4 |
+| r1bnt | 7.1 | 16.9 | 3.4 | 27.4 |
+| aadp | 4.0 | 3.3 | 6.3 | 13.6 |
+| abdp | 4.0 | 3.3 | 6.3 | 13.6 |
 
-Each plate's fixed load is 26.3 fF, against about 30 fF that the gain budget allows and 49 fF in the
-previous drawing, and the four plates agree within 0.1 fF. The 16.9 fF between the plates is 0.85 fF a
-unit, the same share as the input units' 3.3 fF for 4 units, so that it moves K by under 0.01 %. The
-core is 354 x 699 um.
+Each reference plate's fixed load is 27.3 fF, against about 30 fF that the plan asked for and 49 fF in the
+previous drawing. The 16.9 fF between its plates is 0.85 fF a unit, the same share as the input units'
+3.3 fF for 4, so that it moves K by under 0.01 %.
+
+## What is left
+
+The core bench (signoff/divider_sc.toml, extracted core) balances at 122.63, 123.58 and 124.26 units at
+ss_cold, tt and ff_hot. About 48 fF a plate of wiring, junctions and the 17 fF between the reference
+plates does not follow the MIM, whose unit the same bench reads at 61.3, 53.0 and 45.5 fF (+16 % and -14 %,
+against the plan's +12 and -11 %), so the balance spreads by 1.33 % and the reading by 0.66 %. No whole or
+half unit of cM puts all three corners within the 0.25 % of the gain budget. The DAC takes 124 units,
+the tt balance rounded; the corners read -0.14 to +0.60 % in the core's row. What would still close it:
+less fixed load a plate (larger units for the reference array, whose wiring would then be a smaller share),
+or a DAC drawn with the same unit, whose 0.85 fF a unit between its plates would then follow the reference's.
