@@ -127,16 +127,18 @@ def build():
     # main row: the other switches, then the reference and input nswitches; the reference and input
     # tgates sit in the same row further right, a pair above each column of the reference array
     main_row = [sw for sw in switches if sw not in rtg and sw not in rns] + r1ns + s1ns
-    # local ctl groups: the input nswitches and the reference/input tgates take their ctl nets on short
-    # local tracks just under the row (so that no ctl stub runs beside a bottom-plate stub or crosses a
-    # top-plate stub), each with met4 drops to the lower channel left of it
-    groups = [rtg, s1ns]
+    # local ctl groups: the reference and input nswitches and the reference array's tgates take their ctl
+    # nets on short local tracks just under the row, each with met4 drops to the lower channel left of it,
+    # so that no ctl stub crosses a bottom-plate track (the steering bits' stubs crossing the bottom plates
+    # put 1 to 3.6 fF on them, a charge that follows the bit) or a top-plate stub
+    groups = [rtg, s1ns, r1ns]
     in_group = {sw[0]: g for g, grp in enumerate(groups) for sw in grp}
     x = ROW_X0
     xplace = {}
     for inst, kind, pn in main_row:
-        if inst == s1ns[0][0]:
-            x += DROP_GAP                # room for the ctl drops left of the group
+        for grp in (r1ns, s1ns):
+            if inst == grp[0][0]:        # room for the ctl drops left of the group
+                x += max(DROP_GAP, 1.2 + len({sw[2]["ctl"] for sw in grp}) * TP + 0.4)
         xplace[inst] = x
         x += width[kind] + GAP
     main_end = x
@@ -314,14 +316,14 @@ def build():
             for sx in xs_n:
                 square(top, VIA2, sx, lvl_y[k], mim.VIA2_W)
                 square(top, M2, sx, lvl_y[k], V2_PAD)
-            if g in drops and n not in drops[g]:
+            if n not in low_y:           # a net of these leaves alone: labelled on its local track
                 rect(top, M3, min(xs_n) - V2_PAD / 2, lvl_y[k] - TW / 2, max(xs_n) + V2_PAD / 2, lvl_y[k] + TW / 2)
                 if n in ports and n not in labelled:
                     top.add(gdstk.Label(n, (snap(max(xs_n)), lvl_y[k]), layer=M3_LABEL[0], texttype=M3_LABEL[1]))
                     labelled.add(n)
                 continue
             xd = drops[g][n] if g in drops else snap(first_a - 1.2 - k * TP)
-            assert g in drops or xd - TW / 2 > first_a - DROP_GAP - GAP + 0.3, xd
+            assert g in drops or xd - TW / 2 > first_a - max(DROP_GAP, 1.2 + len(gnets[g]) * TP + 0.4) - GAP + 0.3, xd
             rect(top, M3, xd - TW / 2, lvl_y[k] - TW / 2, max(xs_n) + V2_PAD / 2, lvl_y[k] + TW / 2)
             rect(top, M4, xd - TW / 2, low_y[n] - TW / 2, xd + TW / 2, lvl_y[k] + TW / 2)
             square(top, VIA3, xd, lvl_y[k], mim.VIA3_W)
