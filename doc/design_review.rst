@@ -7,7 +7,8 @@ The change to a double-sampled loop was reviewed twice more: once before it was 
 The double-sampled cut on transistors was reviewed against the specification and the plan (DR24 to DR37).
 Each row gives the failing case, its severity, the fix or the reason for none, the test or run that covers it,
 and its state in this cut. Figures name their source: the bit-true loop (model/loop.py),
-or a schematic run of the benches named in signoff/trms.toml.
+a schematic run of the benches named in signoff/trms.toml, or a run on the drawn core's extraction, which
+every bench that uses divider_sc now simulates.
 
 First review
 ------------
@@ -310,8 +311,11 @@ the order, the adder, the dither's source and the overload path stay, so no furt
      - high
      - cM from the core's cL_eff row, the loop's coefficients from the extracted loads, int1's bench
        loaded with them.
-     - The core's own row at every corner; the reading and bit_density on the extracted core.
-     - open: the drawn core in the divider
+     - The core bench of signoff/divider_sc.toml (extracted): K_eff cL_eff of 122.77, 123.67 and 124.34
+       units at ss_cold, tt and ff_hot, cM set to 124; the copies within 0.024 %. int1's bench with the
+       extracted C of vg1p, vg1n, o1p, o1n and the next stage's plates. The converter and divider
+       benches on the extracted core (README, Results).
+     - fixed: every bench simulates the extracted core; the spread over the corners stays open (DR33)
    * - DR27
      - The OTAs' CMFB refresh switches are minimum NMOS devices, about 240 MOhm at 1.08 V at ss_cold, so
        the common mode follows the signal at large swing (the filter OTA climbed to +21 mV at 200 mVrms).
@@ -368,8 +372,11 @@ the order, the adder, the dither's source and the overload path stay, so no furt
      - high
      - Each reference plate's fixed load held to about 30 fF; the budget by corner with its capacitor
        corner; cM set to centre the corners.
-     - The error budget by corner and the reading at every corner on the extracted core.
-     - open: the drawn core and the error budget
+     - Each reference plate carries 27.3 fF, each dither plate 13.6 fF (extraction). The core bench reads
+       the MIM unit at -14 and +16 % at ff_hot and ss_cold, so about 48 fF a plate spreads the core's
+       balance by 1.27 % and its row reads -0.17 to +0.52 % against +-0.25 % (note "Channel routing of the
+       drawn core loads the reference plates").
+     - open: the core's spread over the corners and the error budget by corner
    * - DR34
      - The fair grid and the model's samples do not fit CI's 75 minutes on 8 cores.
      - high
@@ -387,11 +394,15 @@ the order, the adder, the dither's source and the overload path stay, so no furt
      - The loop was chosen on the schematic's coefficients; the first drawing's 212 fF across int1's
        capacitor lowers its coefficient by about 12 %.
      - medium
-     - The loop checked over int1's coefficient down to 15 % less and each adder weight 3 % either way.
+     - The loop checked over int1's coefficient down to 15 % less and each adder weight 3 % either way;
+       the loop run on the drawn core's own capacitors.
      - Loop choice, section Sensitivity to the drawing: +0.137 to +0.199 % FS over int1's coefficient,
-       +0.157 to +0.202 % FS over the adder's weights, v2 up to 0.58 V (bit-true loop). The run on the
-       extracted coefficients comes with the drawn core.
-     - fixed for the schematic; open for the extraction
+       +0.157 to +0.202 % FS over the adder's weights (bit-true loop). make coefficients on the extraction:
+       int1 0.965, int2 1.009 to 1.028, adder shares 1.027, 1.003, 1.000 and 0.969 of the chosen loop's; the
+       drawn core's row reads -0.130 % FS, v2 0.49 V. The first extractions read +1.14 % FS, until every
+       branch of the main array was shielded and int2 drawn with 12 units (note "Tracks side by side put
+       parasitic capacitance across the main array's branches").
+     - fixed
    * - DR37
      - 2 kHz tones were inside the crest row.
      - medium

@@ -115,23 +115,32 @@ the clock generator, the dither register and the switch drivers.
 
 ## Drawn core
 
-`layout/divider_sc.py` draws divider_sc with gdstk (`make layout`; 439 x 727 um): one common-centroid array
-of the integrators' other branches and the adders (5 um MIM units in a ring of dummies, copies A and B
-interleaved) under a row of the 126 switch leaves of `layout/leaves.py` with a channel of straight met3
-tracks on each side, and beside the row an array of int1's reference and input units alone, one column a
-net, mirrored about its centre, with short straps to their switches. `signoff run signoff/divider_sc.toml`
-passes Magic and KLayout DRC and netgen LVS on it and extracts it; its own row (cL_eff of each copy) is not
-built yet. The extraction puts 31 to 33 fF on each reference top plate besides its own capacitor, about
-twice the 17 fF budget of the design review (the first drawing put 132 to 185 fF there, note "Channel
-routing of the drawn core loads the reference plates"). So the benches still simulate the schematic core
-with its wire estimates, and the bit-density row is not yet taken on the extracted core. In the array the integrators'
-integrating branches have a vss shield track and spine between their two plates' tracks, which took int1's
-parasitic across the plates from 191 to 96 fF and int2's from 148 to 37 fF. `make coefficients` reads the
-extraction and prints the loop's coefficients as drawn: int1's is 0.965 of the schematic's, but int2's is
-1.79 (its 2-unit input branches carry 1.8 Cu across their plates) and the adder's x and dither shares are
-1.39 and 1.27 of 3:17:46:4, so it fails. The bit-true loop with these capacitors reads the 200 mVrms rows
-of the sensitivity table of `doc/loop_choice.rst` within +1.982 % FS against +0.150 % FS with the schematic's
-(those rows run on their own; `make loop` adds the row to the table).
+`layout/divider_sc.py` draws divider_sc with gdstk (`make layout`; 384 x 714 um), and every bench that uses
+the divider simulates its extraction (signoff/trms.toml gives the cell its layout, `parasitics = "c"`).
+The core holds two arrays of 5 um MIM units in dummy rings and one row of the 126 switch leaves of
+`layout/leaves.py`:
+
+| part | what it holds | routing |
+|---|---|---|
+| main array, 20 x 22 inner units | int1's and int2's integrating capacitors, int2's input, the adders' x, v1 and v2 plates, copies A and B interleaved | straight met3 tracks in the channels between rows and met4 spines left of the array, a vss shield between the two plates' tracks and spines of every branch |
+| reference array, 15 columns of up to 20 units | int1's reference (20 units a net) and input (4), the adders' dither plates (4), one column a net, mirrored about the centre | one met4 strap up each column to its tgates, which sit in the row straight above it; bottom plates on buses below, risers to the lower channel |
+| switch row | the tgates and nswitches | met2 stubs to a lower and an upper channel of met3 tracks; the bottom plates' nswitches and the reference array's tgates take their ctl nets on local tracks under the row |
+
+`signoff run signoff/divider_sc.toml` passes Magic and KLayout DRC and netgen LVS, extracts the core and
+runs its own bench (`benches/core.sp`, 32 cycles) at every corner: the charge that each copy takes from the
+reference pins per volt of y (cL_eff), the reference-to-input ratio K_eff and their product in units of the
+corner's MIM, which the multiplying DAC's unit count must match. Each reference top plate carries 27.3 fF
+besides its capacitor (49 fF in the previous drawing) and each dither plate 13.6 fF (285 fF when it was in
+the main array). The core balances at 122.77 (ss_cold), 123.67 (tt) and 124.34 units (ff_hot), so the DAC
+has 124 units, and the copies agree within 0.024 %. The spread of 1.27 % over the corners comes from about
+48 fF a plate that does not follow the MIM, whose unit reads -14 % and +16 % at the extreme corners; it puts
+the core's row at +0.52 % at ss_cold against its +-0.25 %, which stays open (note "Channel routing of the
+drawn core loads the reference plates"). `make coefficients` prints the loop as drawn: int1's coefficient
+0.965 of the chosen loop's, int2's 1.01 to 1.03 (int2 integrates on 12 units for it), and the adder's shares
+within 3.1 %; the bit-true loop with those capacitors reads the 200 mVrms crest rows within -0.130 % FS
+(`doc/loop_choice.rst`, Sensitivity to the drawing). The planted layout fault (`tests/faults/`) draws the
+reference array with the main array's padded unit; DRC and LVS still pass and the core's row falls to
+-0.83 to -1.93 %, but signoff counts the fault as caught only once the row passes without it.
 
 ![divider_sc as drawn (layout/plot.py)](doc/layout_divider_sc.png)
 
