@@ -43,10 +43,10 @@ First review
      - Junctions, overlaps and routing on the y side of the reference capacitors draw charge that never
        reaches int1, so the gain reads low.
      - high
-     - The y-side switches are minimum transmission gates and the wire estimate is 5 fF a plate.
-       The definition by cL_eff and the sizing of cM from the extracted core wait for the drawn core.
-     - Analog configuration of divider_sc with its cL_eff row, then gain_error.
-     - not built, listed
+     - The y-side switches are minimum transmission gates; cL_eff is measured on the extracted core and
+       cM sized to K_eff cL_eff at tt, 124 units.
+     - The core bench of signoff/divider_sc.toml (core_gain, copy_split, balance), then gain_error.
+     - built: the core's rows (core_gain open over the corners, DR33); gain_error waits for the model
    * - DR4
      - Only C_avg preset, so the first transfer of the empty IDCT capacitor takes CI*y out of the counted
        DAC charge and a correct design reads low.

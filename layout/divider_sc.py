@@ -83,7 +83,7 @@ def fam(top_net):
 
 def build():
     ports, caps, switches = parse(NETLIST)
-    # ---- MIM array: 20 x 22 inner units (all 440 used with int1's input cells) in a dummy ring,
+    # ---- MIM array: 20 x 22 inner units (438 used with int1's input cells, 2 spare) in a dummy ring,
     # 22 x 24 with it, families kept together
     # (spread=False: fewer tracks a channel), the dummy net tied to vss ----
     ref = {(t, b): n for (t, b), n in caps.items() if t in REF_ORDER}

@@ -76,6 +76,45 @@ benches kept the schematic core at that point.
    reference array with its three tgates above it, and carries 13.6 fF.
 5. A met4 strap of 0.33 um in place of 0.4 um over the reference columns lowered the 16.9 fF between the
    plates by 0.7 fF, too little to keep, so the strap stays at 0.4 um.
+6. The steering bits left the bottom plates. The divider bench on the extracted core read the density
+   1.2 to 1.6 % low in magnitude and the converter read 1.3 to 2.7 % low, because the ctl stubs of the
+   reference plates' nswitches (t1p, t1n, t2p, t2n) crossed every bottom-plate track of the lower
+   channel and put 1 to 3.6 fF of the steering bits on each bottom plate, a charge into int1 that follows
+   the bit. The core bench takes charge per volt of y and does not see it. Those nswitches now take
+   their ctl nets on local tracks under the row, which leaves 0.25 to 0.86 fF.
+
+Steps 3 to 5 are the attempts on the core's own row (core_gain); step 6 does not move it.
+
+Extraction of the drawing in the tree, in fF besides the MIM devices:
+
+| node | to vss | to its own other plate | to other nets | total |
+|---|---|---|---|---|
+| r1apt | 14.3 | 18.5 | 16.4 | 49.2 |
+| r1ant | 11.2 | 16.8 | 21.5 | 49.5 |
+| r1bpt | 10.8 | 16.8 | 20.7 | 48.2 |
+| r1bnt | 13.1 | 16.8 | 19.5 | 49.3 |
+| s1apr | 15.8 | 3.4 | 20.8 | 40.0 |
+| s1bnr | 14.2 | 3.4 | 22.6 | 40.2 |
+| vg1p | 222.4 | 212.0 (to o1n) | 110.8 | 545.2 |
+
+The y side was still about twice its budget (31 to 33 fF against 17 fF, 3 % of cL against 1.6 %), so the
+benches kept the schematic core at that point.
+
+3. The band went. Each net of the reference array now has one column of its own (20 reference units, or
+   the 4 input units in the middle rows), and its tgates sit in the switch row straight above that
+   column, so that the top plate is one met4 strap up the column to a short met3 piece under its tgates.
+   The columns are mirrored about the centre, which puts every branch's centroid at the array's centre,
+   and every reference column has a column with units in the middle rows on either side (the centre
+   column holds dummy units there for that reason). The tgates' ctl nets drop to the lower channel left
+   of the bottom plates' risers. Each reference top plate then carried 26.3 fF, all four within 0.1 fF.
+4. The dither plates joined the reference array. The core's own row (bench core) read the extracted core
+   at 150 units against the ideal 118.9, and the cause was the adders' dither plates: they face y as the
+   reference does, and in the channel-routed main array each carried 285 fF of tracks and spines (204 fF
+   of it to vss once the main array's branches were shielded), so the dither took about 9 units of y's
+   charge where 3.78 are meant. Each dither plate (4 units) now has a column in the middle rows of the
+   reference array with its three tgates above it, and carries 13.6 fF.
+5. A met4 strap of 0.33 um in place of 0.4 um over the reference columns lowered the 16.9 fF between the
+   plates by 0.7 fF, too little to keep, so the strap stays at 0.4 um.
 
 Extraction of the drawing in the tree (`signoff run signoff/divider_sc.toml`, DRC and LVS pass), in fF
 besides the MIM devices:
@@ -95,11 +134,11 @@ previous drawing. The 16.9 fF between its plates is 0.85 fF a unit, the same sha
 
 ## What is left
 
-The core bench (signoff/divider_sc.toml, extracted core) balances at 122.63, 123.58 and 124.26 units at
+The core bench (signoff/divider_sc.toml, extracted core) balances at 122.77, 123.67 and 124.34 units at
 ss_cold, tt and ff_hot. About 48 fF a plate of wiring, junctions and the 17 fF between the reference
 plates does not follow the MIM, whose unit the same bench reads at 61.3, 53.0 and 45.5 fF (+16 % and -14 %,
-against the plan's +12 and -11 %), so the balance spreads by 1.33 % and the reading by 0.66 %. No whole or
+against the plan's +12 and -11 %), so the balance spreads by 1.27 % and the reading by 0.63 %. No whole or
 half unit of cM puts all three corners within the 0.25 % of the gain budget. The DAC takes 124 units,
-the tt balance rounded; the corners read -0.14 to +0.60 % in the core's row. What would still close it:
-less fixed load a plate (larger units for the reference array, whose wiring would then be a smaller share),
-or a DAC drawn with the same unit, whose 0.85 fF a unit between its plates would then follow the reference's.
+the tt balance rounded, and the core's row reads -0.17 to +0.52 %. What would still close it: less fixed
+load a plate (larger units for the reference array, whose wiring would then be a smaller share), or a DAC
+drawn with the same unit, whose 0.85 fF a unit between its plates would then follow the reference's.
