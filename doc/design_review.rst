@@ -7,8 +7,7 @@ The change to a double-sampled loop was reviewed twice more: once before it was 
 The double-sampled cut on transistors was reviewed against the specification and the plan (DR24 to DR37).
 Each row gives the failing case, its severity, the fix or the reason for none, the test or run that covers it,
 and its state in this cut. Figures name their source: the bit-true loop (model/loop.py),
-a schematic run of the benches named in signoff/trms.toml, or a run on the drawn core's extraction, which
-every bench that uses divider_sc now simulates.
+a schematic run of the benches named in signoff/trms.toml, or a run on the drawn core's extraction.
 
 First review
 ------------
@@ -44,7 +43,7 @@ First review
        reaches int1, so the gain reads low.
      - high
      - The y-side switches are minimum transmission gates; cL_eff is measured on the extracted core and
-       cM sized to K_eff cL_eff at tt, 124 units.
+       cM to be sized to K_eff cL_eff at tt, 124 units, once the converter benches take the extraction.
      - The core bench of signoff/divider_sc.toml (core_gain, copy_split, balance), then gain_error.
      - built: the core's rows (core_gain open over the corners, DR33); gain_error waits for the model
    * - DR4
@@ -312,10 +311,11 @@ the order, the adder, the dither's source and the overload path stay, so no furt
      - cM from the core's cL_eff row, the loop's coefficients from the extracted loads, int1's bench
        loaded with them.
      - The core bench of signoff/divider_sc.toml (extracted): K_eff cL_eff of 122.77, 123.67 and 124.34
-       units at ss_cold, tt and ff_hot, cM set to 124; the copies within 0.024 %. int1's bench with the
-       extracted C of vg1p, vg1n, o1p, o1n and the next stage's plates. The converter and divider
-       benches on the extracted core (README, Results).
-     - fixed: every bench simulates the extracted core; the spread over the corners stays open (DR33)
+       units at ss_cold, tt and ff_hot; the copies within 0.024 %. int1's bench with the extracted C of
+       vg1p, vg1n, o1p, o1n and the next stage's plates. With the extraction in every converter bench
+       (clean-clone CI of bd231db, DAC at 124 units) the start-up at 10 mVrms, one mismatch sample and the
+       ff_hot reading missed their rows, from the comparator nodes' wiring (README, Drawn core).
+     - open: the converter benches keep the schematic core until the comparator nodes are mended
    * - DR27
      - The OTAs' CMFB refresh switches are minimum NMOS devices, about 240 MOhm at 1.08 V at ss_cold, so
        the common mode follows the signal at large swing (the filter OTA climbed to +21 mV at 200 mVrms).
@@ -374,7 +374,7 @@ the order, the adder, the dither's source and the overload path stay, so no furt
        corner; cM set to centre the corners.
      - Each reference plate carries 27.3 fF, each dither plate 13.6 fF (extraction). The core bench reads
        the MIM unit at -14 and +16 % at ff_hot and ss_cold, so about 48 fF a plate spreads the core's
-       balance by 1.27 % and its row reads -0.17 to +0.52 % against +-0.25 % (note "Channel routing of the
+       balance by 1.27 % and its row read -0.17 to +0.52 % with the DAC at 124 units, against +-0.25 % (note "Channel routing of the
        drawn core loads the reference plates").
      - open: the core's spread over the corners and the error budget by corner
    * - DR34
@@ -397,12 +397,14 @@ the order, the adder, the dither's source and the overload path stay, so no furt
      - The loop checked over int1's coefficient down to 15 % less and each adder weight 3 % either way;
        the loop run on the drawn core's own capacitors.
      - Loop choice, section Sensitivity to the drawing: +0.137 to +0.199 % FS over int1's coefficient,
-       +0.157 to +0.202 % FS over the adder's weights (bit-true loop). make coefficients on the extraction:
-       int1 0.965, int2 1.009 to 1.028, adder shares 1.027, 1.003, 1.000 and 0.969 of the chosen loop's; the
-       drawn core's row reads -0.130 % FS, v2 0.49 V. The first extractions read +1.14 % FS, until every
-       branch of the main array was shielded and int2 drawn with 12 units (note "Tracks side by side put
+       +0.157 to +0.202 % FS over the adder's weights (bit-true loop). make coefficients on the extraction of
+       the drawing in the tree (int2 over 11 units, as the schematic core): int1 0.965, int2 1.10 to 1.12,
+       adder shares 1.027, 1.003, 1.000 and 0.969 of the chosen loop's; make loop on it reads the drawn core's
+       row at +0.212 % FS, v2 0.72 V. With int2 over 12 units it read -0.130 % FS, v2 0.49 V, so the drawing
+       returns to 12 units when the converter benches take the extraction. The first extractions read
+       +1.14 % FS, until every branch of the main array was shielded (note "Tracks side by side put
        parasitic capacitance across the main array's branches").
-     - fixed
+     - fixed for the loop's coefficients; int2's unit count follows the core that the benches simulate
    * - DR37
      - 2 kHz tones were inside the crest row.
      - medium

@@ -15,8 +15,9 @@ reverse, so the loop decides 512 thousand times a second on the 256 kHz clock. A
 4 unit capacitors a side, switched to +y or -y by a 15-stage shift register, keeps the bit pattern from
 locking to a coherent input. The loop's choice and its bit-true figures are in `doc/loop_choice.rst`.
 
-This cut is transistors throughout, simulated as schematics. The Python model, the drawn divider core
-and the datasheet are not built yet (see `signoff/pending`).
+This cut is transistors throughout, simulated as schematics. The divider's switched-capacitor core is
+drawn and judged on its own extraction (section Drawn core), but the converter benches do not simulate the
+extraction yet. The Python model and the datasheet are not built yet (see `signoff/pending`).
 
 ## Block diagram
 
@@ -53,23 +54,26 @@ clk --> clockgen: p1 p1d p2 p2d, chopping clock at fs/2      ibias --> bias --> 
 Figures come from schematic simulations with junction areas and estimated wire loads, at the corners tt
 (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high) and ff_hot (ff, 1.98 V, 70 C, res and cap low).
 Each transistor figure is from the clean-clone CI run (`signoff run` of the configuration in
-`signoff/trms.toml`) on commit a7a2948, the loop of the crest grid (see Run time), and names its bench.
+`signoff/trms.toml`) on commit 53f94b8, the loop of the crest grid with the schematic divider core (see Run
+time), and names its bench.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| reading_tt, reading (implied rms at 100 mVrms, 512 cycles) | within 1 % | -0.44 % | -0.44 % | -0.81 % | schematic, bench converter |
-| power (512 cycles) | at most 470 uW | 407 uW | (356 uW) | (472 uW) | schematic, bench converter; only tt is a row |
+| reading_tt, reading (implied rms at 100 mVrms, 512 cycles between zero crossings) | within 1 % | -0.457 % | -0.409 % | -0.569 % | schematic, bench converter |
+| power (512 cycles) | at most 470 uW | 407.3 uW | (356.2 uW) | (471.8 uW) | schematic, bench converter; only tt is a row |
 | startup (drive ratio, worst of 10 and 200 mVrms, 256 cycles) | at least 0.5 | 0.887 | 0.570 | 0.801 | schematic, bench startup |
-| bit_density (divider at +0.5 and -0.5, 512 cycles) | at most 0.01 | 0.000 | 0.000 | 0.002 | schematic, bench divider (no decision against its adder's sign at any corner; at ff_hot one bit of 1024 off -0.5); the row asks for the extracted core |
+| bit_density (divider at +0.5 and -0.5, 512 cycles) | at most 0.01 | 0.000 | 0.000 | 0.002 | schematic core, bench divider; the row asks for the extracted core (section Drawn core) |
 | startup_mismatch (the project's own row: drive ratio at 10 mVrms, 128 cycles, six samples of the kit's mismatch) | at least 0.5 | 0.629 (six samples from 0.629 to 0.760) | not run | not run | schematic, bench startup_mismatch; the offsets of each sample are in note "Integrator reset and chopping clock at start-up" |
 | chop_mismatch (the project's own row: the chopping clock toggles in every period under the converter's solver settings, 30 samples of the kit's mismatch) | 1 in every sample | 1 in all 30 | not run | not run | schematic, bench chopclock |
-| int1_phase_margin, lower of both copies | at least 60 deg | 82.6 | 77.9 | 94.1 | schematic, bench ota_int1 |
+| int1_phase_margin, lower of both copies | at least 60 deg | 74.0 | 67.0 | 93.3 | schematic OTA with the drawn core's extracted loads on vg1p, vg1n, o1p and o1n, bench ota_int1 |
 | int2_phase_margin | at least 60 deg | 93.3 | 105.4 | 98.8 | schematic, bench ota_int2 |
 | filter_phase_margin | at least 60 deg | 78.6 | 86.6 | 93.4 | schematic, bench ota_filter |
-| int1_settling, full-scale step | at most 0.05 % | 0.0020 % | 0.0035 % | 0.0011 % | schematic, bench ota_int1 |
+| int1_settling, full-scale step | at most 0.05 % | 0.0017 % | 0.0088 % | 0.0005 % | as int1_phase_margin, bench ota_int1 |
 | int2_settling | at most 0.05 % | 0.0051 % | 0.0013 % | 0.0088 % | schematic, bench ota_int2 |
 | filter_settling | at most 0.05 % | 0.0044 % | 0.014 % | 0.0032 % | schematic, bench ota_filter |
 | prbs_sequence (the project's own row) | 0 wrong bits | 0 | 0 | 0 | schematic, bench prbs, 80 bits from rst |
+| divider_sc core_gain (K_eff cL_eff of the extraction against the DAC's 119 units, signoff/divider_sc.toml) | within 0.25 % | -1.92 % | -1.55 % | -2.18 % | extracted core, bench core; open (section Drawn core) |
+| divider_sc copy_split (copies A and B) | at most 0.05 % | 0.024 % | 0.019 % | 0.022 % | extracted core, bench core |
 
 The converter bench's sine now starts at -22.5 degrees, so that both ends of the reading window fall on zero
 crossings, where the share of int1's unconverted charge in the charge sums, x*v1/(a1*K*y) at each end, is nil. On
@@ -115,10 +119,8 @@ the clock generator, the dither register and the switch drivers.
 
 ## Drawn core
 
-`layout/divider_sc.py` draws divider_sc with gdstk (`make layout`; 384 x 714 um), and every bench that uses
-the divider simulates its extraction (signoff/trms.toml gives the cell its layout, `parasitics = "c"`).
-The core holds two arrays of 5 um MIM units in dummy rings and one row of the 126 switch leaves of
-`layout/leaves.py`:
+`layout/divider_sc.py` draws divider_sc with gdstk (`make layout`; 378 x 717 um). The core holds two arrays
+of 5 um MIM units in dummy rings and one row of the 126 switch leaves of `layout/leaves.py`:
 
 | part | what it holds | routing |
 |---|---|---|
@@ -127,44 +129,52 @@ The core holds two arrays of 5 um MIM units in dummy rings and one row of the 12
 | switch row | the tgates and nswitches | met2 stubs to a lower and an upper channel of met3 tracks; the bottom plates' nswitches and the reference array's tgates take their ctl nets on local tracks under the row |
 
 `signoff run signoff/divider_sc.toml` passes Magic and KLayout DRC and netgen LVS, extracts the core and
-runs its own bench (`benches/core.sp`, 32 cycles) at every corner: the charge that each copy takes from the
-reference pins per volt of y (cL_eff), the reference-to-input ratio K_eff and their product in units of the
-corner's MIM, which the multiplying DAC's unit count must match. Each reference top plate carries 27.3 fF
-besides its capacitor (49 fF in the previous drawing) and each dither plate 13.6 fF (285 fF when it was in
-the main array). The core balances at 122.77 (ss_cold), 123.67 (tt) and 124.34 units (ff_hot), so the DAC
-has 124 units, and the copies agree within 0.024 %. The spread of 1.27 % over the corners comes from about
-48 fF a plate that does not follow the MIM, whose unit reads -14 % and +16 % at the extreme corners; it puts
-the core's row at +0.52 % at ss_cold against its +-0.25 %, which stays open (note "Channel routing of the
-drawn core loads the reference plates"). `make coefficients` prints the loop as drawn: int1's coefficient
-0.965 of the chosen loop's, int2's 1.01 to 1.03 (int2 integrates on 12 units for it), and the adder's shares
-within 3.1 %; the bit-true loop with those capacitors reads the 200 mVrms crest rows within -0.130 % FS
-(`doc/loop_choice.rst`, Sensitivity to the drawing). The planted layout fault (`tests/faults/`) draws the
-reference array with the main array's padded unit; DRC and LVS still pass and the core's row falls to
--0.83 to -1.93 %, but signoff counts the fault as caught only once the row passes without it.
+runs its own bench (`benches/core.sp`, 32 cycles) on the extraction at every corner: the charge that each
+copy takes from the reference pins per volt of y (cL_eff), the reference-to-input ratio K_eff and their
+product in units of the corner's MIM, which the multiplying DAC's unit count must match. Each reference top
+plate carries 27.3 fF besides its capacitor (49 fF in the previous drawing) and each dither plate 13.6 fF
+(285 fF when it was in the main array). The core balances at 122.77 (ss_cold), 123.67 (tt) and 124.34 units
+(ff_hot), and the copies agree within 0.024 %. The spread of 1.27 % over the corners comes from about 48 fF
+a plate that does not follow the MIM, whose unit reads -14 % and +16 % at the extreme corners, so no whole
+or half unit of cM puts the core's row within its +-0.25 % at every corner (with 124 units it read -0.17 to
++0.52 %); the row stays open (note "Channel routing of the drawn core loads the reference plates").
+`make coefficients` prints the loop as drawn (note "Tracks side by side put parasitic capacitance across the
+main array's branches"). The planted layout fault (`tests/faults/`) draws the reference array with the main
+array's padded unit; DRC and LVS still pass and the core's row moves by -1.4 to -1.8 points, but signoff
+counts the fault as caught only once the row passes without it.
+
+The converter benches still simulate the schematic core. A clean-clone CI run of commit bd231db put the
+extraction into every bench that uses the divider, with int2 over 12 units and the DAC at 124 units: the
+divider's bit density read 0.0059 (tt), 0.0059 (ss_cold) and 0.0078 (ff_hot), within its 0.01, the reading
+-0.57, -0.19 and -1.05 %, and the start-up drive ratio at 10 mVrms 0.491, 0.440 and 0.696, so the reading
+at ff_hot, the start-up at tt and ss_cold and one of the six mismatch samples (0.384) missed their rows.
+The extraction shows why. Each comparator node carries 255 to 285 fF of wiring (190 fF of it to vss),
+which shrinks x at the comparator in rectifier mode to about 0.37 of its value, and p2 (p1 for copy B)
+couples 2.5 fF more onto one side of each adder than onto the other, an offset of about 10 mV at the
+comparator against 5 mV of signal at 10 mVrms. The steering bits still put 0.25 to 0.86 fF on the bottom
+plates, a charge that follows the bit (it was 1 to 3.6 fF, which read the density 1.2 to 1.6 % low before
+the bottom plates' nswitches took their ctl nets on local tracks).
 
 ![divider_sc as drawn (layout/plot.py)](doc/layout_divider_sc.png)
 
 ## Run time
 
-`bash .ci/run` in a clean clone of commit a7a2948 (empty HOME) exited 0 after 2459 s: `make test` took 2447 s
-(41 minutes) on 8 cores. signoff printed SIGNOFF OPEN for divider_sc (DRC, LVS and extraction passed; its
-own row is open) and for trms (14 of 19 spec items passed, both planted faults caught), with every open item in
-`signoff/pending`, and the 130 pytest cases passed. A clean-clone run of commit dbed00f, which changes only the
-loop study's code, gave the same transistor figures and exited 0 after 2818 s (`make test` 2804 s, bench wall
-times summing to 331 minutes on a busier machine). The wall time of each bench run of a7a2948, as
+`bash .ci/run` in a clean clone of commit 53f94b8 (empty HOME) exited 0: `make test` took 2673 s (45 minutes)
+on 8 cores. signoff printed SIGNOFF OPEN for divider_sc (DRC, LVS and extraction passed; copy_split met,
+core_gain open) and for trms (14 of 19 spec items passed, both planted circuit faults caught), with every open
+item in `signoff/pending`, and the 192 pytest cases passed. The wall time of each bench run, as
 `benches/walltime.py` printed it:
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| converter (one ngspice) | 1967 s | 1801 s | 1887 s |
-| divider (two ngspice side by side) | 1745 s | 1637 s | 1628 s |
-| startup (two ngspice side by side) | 1047 s | 974 s | 830 s |
-| startup_mismatch, six samples at tt | 361 to 445 s | | |
-| chopclock, 30 samples at tt | 3 to 5 s | | |
-| ota_int1, ota_int2, ota_filter | 69 to 112 s | 76 to 108 s | 67 to 118 s |
-| prbs | 60 s | 56 s | 53 s |
+| converter (one ngspice) | 2163 s | 2034 s | 2047 s |
+| divider (two ngspice side by side) | 2113 s | 1772 s | 1871 s |
+| startup (two ngspice side by side) | 1232 s | 1033 s | 940 s |
+| startup_mismatch, six samples at tt | 298 to 511 s | | |
+| chopclock, 30 samples at tt | not kept from this run | | |
+| ota_filter, ota_int1, ota_int2, prbs, core of divider_sc (range over the three corners) | 122 to 142 s, 99 to 109 s, 78 to 81 s, 56 to 67 s, 27 to 28 s | | |
 
-The sum of the wall times is 17,029 s (284 minutes), and the divider and startup runs use two cores each,
+The sum of the wall times is 18,811 s (314 minutes), and the divider and startup runs use two cores each,
 so a machine with 2 cores would need well over the CI budget. `make timing` measured 3.1 s a cycle at tt
 for the converter on its own (commit 34fa9e0). The packets bench (about 3 minutes a corner) is run with
 `signoff sim`, since no row reads it (page "Reading error budget"). `make loop`, outside CI, took 530 s on

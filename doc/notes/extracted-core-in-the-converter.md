@@ -1,0 +1,53 @@
+# The extracted core in the converter benches
+
+## Symptom
+
+The clean-clone CI run of commit bd231db simulated the drawn core's extraction in every bench that uses
+the divider, with int2 over 12 units and the multiplying DAC at 124 units (K_eff cL_eff of the extracted
+core at tt). Against the schematic core (CI run of a7a2948, and the converter on the zero-crossing window,
+commit c7563cd) it read:
+
+| figure | row | tt | ss_cold | ff_hot | schematic core (tt, ss_cold, ff_hot) |
+|---|---|---|---|---|---|
+| bit density error | at most 0.01 | 0.0059 | 0.0059 | 0.0078 | 0, 0, 0.002 |
+| reading at 100 mVrms | within 1 % | -0.57 % | -0.19 % | -1.05 % | -0.46, -0.41, -0.57 % |
+| start-up drive ratio, 10 mVrms | at least 0.5 | 0.491 | 0.440 | 0.696 | 0.887, 0.570, 0.801 (worst of both levels) |
+| start-up drive ratio, 200 mVrms | | 0.979 | 0.984 | 0.980 | |
+| start-up with mismatch, six samples at tt | at least 0.5 | 0.384 to 0.751 | | | 0.629 to 0.760 |
+
+The start-up at tt and ss_cold, one mismatch sample and the ff_hot reading miss their rows, so the
+converter benches went back to the schematic core.
+
+## Cause
+
+Read from the extraction (`signoff run signoff/divider_sc.toml`), no further bench run:
+
+- Each comparator node (cmpap, cmpan, cmpbp, cmpbn) carries 255 to 285 fF of wiring, 182 to 192 fF of it
+  to vss from its tracks, spine and their shields in the main array, against about 5 fF estimated in the
+  schematic. In rectifier mode the comparator node holds the x plate alone (3 units, 171 fF), so x reaches
+  the comparator at about 0.37 of its value.
+- p2 couples 5.0 fF onto cmpan and 2.5 fF onto cmpap, and p1 5.1 fF onto cmpbn and 2.6 fF onto cmpbp. At
+  the edge that releases each adder's reset this is an offset of about 10 mV between the comparator's
+  inputs, against about 5 mV of signal at the 10 mVrms peak, so the rectifier's decisions follow the offset
+  near the input's zero crossings and the drive falls.
+- The adders' nodes couple across the copies (57 fF between aapg and abpg, 14 to 31 fF among the comparator
+  nodes).
+- The steering bits still put 0.25 to 0.86 fF on each bottom plate, unequal between the p and n plates, a
+  charge into int1 that follows the bit; it lowers the reading by an estimated 0.1 %, which leaves part of the
+  0.42 % by which every corner read below the core bench's prediction unexplained.
+
+## Fix
+
+Not made yet. The comparator nodes and the adder nodes need short, symmetric routes away from the main
+array's spines, with the reset tgates' ctl nets on local tracks and equal neighbours for the p and n sides,
+and the start-up bench at 10 mVrms at tt and ss_cold, the divider and the converter rerun on the extraction
+before the benches take it again.
+
+A drawing that was tried and not kept moved the adders' x plates into the reference array (a column each
+under their two tgates) and turned the nr tgates round so that the comparator nodes run in the lower
+channel alone. Its extraction (no bench run; Magic DRC found three errors that were not mended) put 67 to
+69 fF on each comparator node, 19 to 33 fF of it to vss, but p2 still coupled 4.8 and 6.9 fF onto cmpap and
+cmpan and p1 5.9 and 8.3 fF onto cmpbp and cmpbn, through the ctl stubs that cross their tracks between the
+risers and the adders' leaves, and neighbouring buses coupled the comparator nodes by 13 to 14 fF. The
+comparator nodes' tracks therefore need to be kept from every clock stub, as the bottom plates' now are.
+
