@@ -86,7 +86,7 @@ def adder(units, coupling, copy, side):
               "w2": (f"a{copy}w{side}", node), "dither": (f"a{copy}d{side}", node)}
     weights = {}
     for name, (plate, onto) in plates.items():
-        count = units.get((plate, onto), 0)
+        count = units.get((plate, onto), 0) or units.get((onto, plate), 0)   # x: the node is the top plate
         if not count:
             raise LookupError(f"no MIM units from {plate} to {onto}")
         weights[name] = count + sum(coupling.get(frozenset((plate, n)), 0.0) for n in nets) / loop.UNIT

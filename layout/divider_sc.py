@@ -49,8 +49,13 @@ ROW_MARGIN = 0.6     # track edge to the row's edge: only met2 stubs cross there
 SPINE_GAP = 1.0      # from the array's last spine to the first spine of our own (>= m4.2 0.3)
 BAND_MARGIN = 3.0    # lower channel's top track to the band, and the band to the row
 REF_ORDER = ["r1apt", "r1ant", "r1bnt", "r1bpt", "s1apl", "s1anl", "s1bnl", "s1bpl",
-             "aadp", "aadn", "abdp", "abdn"]   # top plates of the reference array: int1's reference and input,
-                     # and the adders' dither plates, which face y as the reference does
+             "aadp", "aadn", "abdp", "abdn", "cmpan", "cmpap", "cmpbp", "cmpbn"]
+                     # top plates of the reference array: int1's reference and input, the adders' dither
+                     # plates, which face y as the reference does, and the adders' x plates, whose top
+                     # plates are the comparator nodes, a short strap from the plates to their own two tgates
+X_NETS = ["cmpan", "cmpap", "cmpbp", "cmpbn"]   # x columns: the bottom plate (the copy's x input, driven by
+                     # its tgates) rises on met4 beside the column to the top of the upper channel, so that
+                     # the comparator node is the strap, its band piece and two a stubs
 DROP_GAP = 2.2       # extra gap before each local-ctl group (the tgates, the input nswitches) for its met4 drops
 ROW_X0 = 8.0         # first leaf's left edge: room on the left for the vss tie to the dummy ring
 
@@ -83,7 +88,8 @@ def fam(top_net):
 
 def build():
     ports, caps, switches = parse(NETLIST)
-    # ---- MIM array: 20 x 22 inner units (438 used with int1's input cells, 2 spare) in a dummy ring,
+    # ---- MIM array: 20 x 22 inner units (440 dealt, 396 drawn: the cells of int1's input, the dither and
+    # the x plates, which the reference array holds, are left as dummies) in a dummy ring,
     # 22 x 24 with it, families kept together
     # (spread=False: fewer tracks a channel), the dummy net tied to vss ----
     ref = {(t, b): n for (t, b), n in caps.items() if t in REF_ORDER}
@@ -116,7 +122,8 @@ def build():
 
     # stubs: (net, x, channel, ...) gathered first, then the channels get their tracks
     rt = {t for (t, b) in ref}
-    rb = {b for (t, b) in ref}
+    rb = {b for (t, b) in ref if t not in X_NETS}
+    bottom_of = {t: b for (t, b) in ref}
     rsw = [sw for sw in switches if sw[2]["a"] in rt]
     rtg = [sw for t in REF_ORDER for sw in rsw if sw[2]["a"] == t and sw[1] == "tgate"]
     assert len(rtg) == sum(3 if n.startswith("a") else 2 for n in REF_ORDER)
@@ -178,6 +185,13 @@ def build():
     for k, n in enumerate(own):
         spine_x[n] = snap(x_own0 - k * TP)
 
+    # the x inputs' tracks at the top of the upper channel, a free slot between two, crossed by no stub;
+    # vcm's track, which spans the channel, under them as their shield: next to vg1p's track the x input
+    # put 2.5 fF on int1's virtual ground
+    xbot = [bottom_of[t] for t in X_NETS]
+    up_nets = [n for n in up_nets if n not in xbot and n != "vcm"] + ["vcm"]
+    up_slots = {n: len(up_nets) + 1 + 3 * k for k, n in enumerate(xbot)}
+
     # ---- channel y positions ----
     low_y0 = ay1 + ARRAY_MARGIN + TW / 2
     low_y = {n: snap(low_y0 + k * TP) for k, n in enumerate(low_nets)}
@@ -199,6 +213,8 @@ def build():
     row_y = snap(lvl_y[-1] + TW / 2 + ROW_MARGIN)
     up_y0 = row_y + H + ROW_MARGIN + TW / 2
     up_y = {n: snap(up_y0 + k * TP) for k, n in enumerate(up_nets)}
+    up_y.update({n: snap(up_y0 + k * TP) for n, k in up_slots.items()})
+    up_ends = {bottom_of[t]: x_riser(cols, t) for t in X_NETS}   # x inputs: the upper track runs on to the riser
 
     # ---- row: leaves, and the gaps filled with the leaves' full-width bands so that wells, implants,
     # taps and rails stay continuous (nwell.2a 1.27, nsd/psd/lvtn spacing 0.38) ----
@@ -277,7 +293,8 @@ def build():
             if n in spine_x:
                 x0 = min(x0, spine_x[n] - TW / 2)
                 square(top, VIA3, spine_x[n], ty, mim.VIA3_W)
-            rect(top, M3, x0, ty - TW / 2, max(xs) + V2_PAD / 2, ty + TW / 2)
+            x1 = max(max(xs) + V2_PAD / 2, up_ends.get(n, -1e9) + TW / 2) if ys is up_y else max(xs) + V2_PAD / 2
+            rect(top, M3, x0, ty - TW / 2, x1, ty + TW / 2)
             if n in ports and n not in labelled:
                 top.add(gdstk.Label(n, (snap(max(xs)), ty), layer=M3_LABEL[0], texttype=M3_LABEL[1]))
                 labelled.add(n)
@@ -333,7 +350,11 @@ def build():
                 rect(top, M3, x_last, low_y[n] - TW / 2, xd + TW / 2, low_y[n] + TW / 2)
 
     # ---- reference array under its tgates, its top-plate straps up to the band ----
-    refinfo = ref_array(top, ref, cols, bstubs, band_y, low_y, info, low)
+    refinfo = ref_array(top, ref, cols, bstubs, band_y, low_y, info, low, up_y)
+    for n in X_NETS:                     # the comparator nodes: ports, labelled on their band piece
+        cx = cols["column"][n][0]
+        top.add(gdstk.Label(n, (snap(cx + PAIR_DX - GAP / 2), band_y[n]), layer=M3_LABEL[0], texttype=M3_LABEL[1]))
+        labelled.add(n)
 
     missing = [p for p in ports if p not in labelled and p not in ("vdd", "vss")]
     assert not missing, missing
@@ -356,9 +377,15 @@ def build():
 # None a full dummy column (vss), "-" dummies in the input rows only, so that every reference column has
 # a column with input-row units on either side
 REF_COLS = [None, "s1apl", "aadp", "r1apt", "s1bpl", "abdp", "r1bpt", "-",
-            "r1bnt", "abdn", "s1bnl", "r1ant", "aadn", "s1anl", None]
+            "r1bnt", "abdn", "s1bnl", "r1ant", "aadn", "s1anl", None,
+            "cmpan", "cmpap", "+", "cmpbp", "cmpbn", "+"]
+            # right of them the adders' x columns, a copy's p and n side by side between two dummy
+            # columns ("+": dummies in the x rows only), so that p and n see the same neighbours
 REF_ROWS = 20
 INPUT_ROWS = [8, 9, 10, 11]          # the middle rows: the input units share the reference's centroid
+X_ROWS = [17, 18, 19]                # the top rows, under the band: the comparator node's strap is 20 um
+X_RISER_DX = 0.56                    # the x input's riser from the column's left edge (capm): on the
+                                     # bridges' line, 1.74 left of the strap (m4.2 0.3)
 PAIR_DX = -1.0       # first tgate of a pair from its column's centre: the strap's via3 lands between the two
                      # a stubs (cx - 1.3, cx + 0.54), 0.54 from either via2
 REF_MARGIN = 1.5     # band to the array's top plate edge, and plate to bus: >= capm.2b 1.2, Magic capm.11 1.34
@@ -373,6 +400,8 @@ def col_rows(n):
     """Rows that a column's units fill."""
     if n is None:
         return list(range(REF_ROWS))
+    if n == "+" or n in X_NETS:
+        return X_ROWS
     return list(range(REF_ROWS)) if n.startswith("r1") else INPUT_ROWS       # input and dither: 4 units
 
 
@@ -395,11 +424,16 @@ def ref_columns(x_left):
     x_v = {t: snap(x_left + 1.0 + (len(BOT_SEQ) - 1 - k) * BUS_P) for k, t in enumerate(BOT_SEQ)}
     X0 = snap(max(x_v.values()) + TW / 2 + REF_MARGIN + E)            # capm left edge of column 0
     xs = [snap(X0 + c * mim.PX) for c in range(len(REF_COLS))]
-    column = {n: (snap(xs[c] + mim.W / 2), c) for c, n in enumerate(REF_COLS) if n not in (None, "-")}
+    column = {n: (snap(xs[c] + mim.W / 2), c) for c, n in enumerate(REF_COLS) if n not in (None, "-", "+")}
     return {"x_v": x_v, "xs": xs, "column": column}
 
 
-def ref_array(top, ref, cols, bstubs, band_y, low_y, info, low):
+def x_riser(cols, n):
+    """x of the riser of an x column's bottom plate."""
+    return snap(cols["xs"][cols["column"][n][1]] + X_RISER_DX)
+
+
+def ref_array(top, ref, cols, bstubs, band_y, low_y, info, low, up_y):
     """The 80 reference and 16 input units, one column a net (REF_COLS), between two dummy columns tied
     to vss; the reference columns fill all REF_ROWS rows, the input columns the middle rows, so that K = 5
     is set by units of one array. Top plates: one met4 strap up each column over its own units to the
@@ -417,15 +451,15 @@ def ref_array(top, ref, cols, bstubs, band_y, low_y, info, low):
     ytop = min(band_y.values()) - TW / 2 - REF_MARGIN - E              # top capm edge of the top row
     Y0 = snap(ytop - W - (REF_ROWS - 1) * PX)
     ys = [snap(Y0 + r * PX) for r in range(REF_ROWS)]
-    dummy_rows = {c: (col_rows(None) if n is None else INPUT_ROWS) for c, n in enumerate(REF_COLS)
-                  if n in (None, "-")}
+    dummy_rows = {c: (col_rows(None) if n is None else INPUT_ROWS if n == "-" else X_ROWS)
+                  for c, n in enumerate(REF_COLS) if n in (None, "-", "+")}
     for c, x in enumerate(xs):
         n = REF_COLS[c]
         for r in (dummy_rows[c] if c in dummy_rows else col_rows(n)):
             top.add(gdstk.Reference(unit, (x, ys[r])))
     # bottom-plate buses below the array, one per net
     bus_y = {bots[t]: snap(Y0 - E - REF_MARGIN - TW / 2 - k * BUS_P) for k, t in enumerate(BOT_SEQ)}
-    last_sig = max(c for _, c in cols["column"].values())
+    last_sig = max(c for n, (_, c) in cols["column"].items() if n not in X_NETS)
     tab_dx = 0.7                                                       # bottom tab / bridge x in a column
     x_end_bus = xs[last_sig] + tab_dx + V2_PAD / 2
     for n, (cx, c) in cols["column"].items():
@@ -444,6 +478,16 @@ def ref_array(top, ref, cols, bstubs, band_y, low_y, info, low):
         # bottom: bridges at the column's left, clear of the strap
         for r0, r1 in zip(rows, rows[1:]):
             rect(top, M3, x - E + 0.2, ys[r0] + W + E, x - E + 1.2, ys[r1] - E)
+        if n in X_NETS:
+            # the x input: a tab up from the top unit's plate, via3 0.3 clear of the capm (capm.5 0.14),
+            # and a met4 riser straight up over the band and the row to its track at the channel's top
+            xr = x_riser(cols, n)
+            vy3 = snap(ys[rows[-1]] + W + 0.45)
+            rect(top, M3, x - E + 0.2, ys[rows[-1]] + W + E - 0.1, x - E + 1.2, vy3 + 0.2)
+            square(top, VIA3, xr, vy3, mim.VIA3_W)
+            rect(top, M4, xr - TW / 2, vy3 - TW / 2, xr + TW / 2, up_y[b] + TW / 2)
+            square(top, VIA3, xr, up_y[b], mim.VIA3_W)
+            continue
         tx = x + tab_dx
         vy = Y0 - E - 0.3
         rect(top, M3, tx - 0.2, vy - 0.2, tx + 0.2, ys[rows[0]] - E)
@@ -452,6 +496,8 @@ def ref_array(top, ref, cols, bstubs, band_y, low_y, info, low):
         square(top, VIA2, tx, bus_y[b], mim.VIA2_W)
     # buses, risers and the lower-channel tracks' extensions
     for t in REF_ORDER:
+        if t in X_NETS:
+            continue
         b = bots[t]
         rect(top, M3, x_v[b] - TW / 2, bus_y[b] - TW / 2, x_end_bus, bus_y[b] + TW / 2)
         rect(top, M4, x_v[b] - TW / 2, bus_y[b] - TW / 2, x_v[b] + TW / 2, low_y[b] + TW / 2)
