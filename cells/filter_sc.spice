@@ -4,9 +4,8 @@
 
 * DAC copy A, inp, samples in p1
 xcmap0 mapl mapr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* 124 units, K_eff times cL_eff of the extracted core at tt (123.62 units, core bench): 20.3 reference
-* units with their plates' wiring, 3.78 of the dither capacitor (4 units less its share of the adder) and
-* the dither plates' wiring
+* 119 units, K times cL_eff: 20 reference units, 3.78 of the dither capacitor (4 units less its share
+* of the 72-unit adder) and the y-side wiring
 xcmap1 mapl mapr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcmap2 mapl mapr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcmap3 mapl mapr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -125,11 +124,6 @@ xcmap115 mapl mapr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcmap116 mapl mapr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcmap117 mapl mapr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcmap118 mapl mapr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcmap119 mapl mapr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcmap120 mapl mapr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcmap121 mapl mapr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcmap122 mapl mapr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcmap123 mapl mapr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xsmap1 mapl inp p1d p1db vdd vss tgate_wide
 * three tgate units, 5.3 pF settles within the phase at ss_cold
 xsmap2 mapr vcmi p1 vss nswitch_wide
@@ -259,11 +253,6 @@ xcman115 manl manr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcman116 manl manr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcman117 manl manr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcman118 manl manr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcman119 manl manr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcman120 manl manr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcman121 manl manr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcman122 manl manr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcman123 manl manr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xsman1 manl inn p1d p1db vdd vss tgate_wide
 xsman2 manr vcmi p1 vss nswitch_wide
 xsman3 manl vcm p2d p2db vdd vss tgate_wide
@@ -392,11 +381,6 @@ xcmbp115 mbpl mbpr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcmbp116 mbpl mbpr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcmbp117 mbpl mbpr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcmbp118 mbpl mbpr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcmbp119 mbpl mbpr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcmbp120 mbpl mbpr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcmbp121 mbpl mbpr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcmbp122 mbpl mbpr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcmbp123 mbpl mbpr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xsmbp1 mbpl inp p2d p2db vdd vss tgate_wide
 xsmbp2 mbpr vcmi p2 vss nswitch_wide
 xsmbp3 mbpl vcm p1d p1db vdd vss tgate_wide
@@ -525,11 +509,6 @@ xcmbn115 mbnl mbnr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcmbn116 mbnl mbnr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcmbn117 mbnl mbnr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcmbn118 mbnl mbnr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcmbn119 mbnl mbnr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcmbn120 mbnl mbnr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcmbn121 mbnl mbnr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcmbn122 mbnl mbnr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcmbn123 mbnl mbnr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xsmbn1 mbnl inn p2d p2db vdd vss tgate_wide
 xsmbn2 mbnr vcmi p2 vss nswitch_wide
 xsmbn3 mbnl vcm p1d p1db vdd vss tgate_wide

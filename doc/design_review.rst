@@ -314,8 +314,10 @@ the order, the adder, the dither's source and the overload path stay, so no furt
        units at ss_cold, tt and ff_hot; the copies within 0.024 %. int1's bench with the extracted C of
        vg1p, vg1n, o1p, o1n and the next stage's plates. With the extraction in every converter bench
        (clean-clone CI of bd231db, DAC at 124 units) the start-up at 10 mVrms, one mismatch sample and the
-       ff_hot reading missed their rows, from the comparator nodes' wiring (README, Drawn core).
-     - open: the converter benches keep the schematic core until the comparator nodes are mended
+       ff_hot reading missed their rows, from the comparator nodes' wiring; with the x plates in the
+       reference array (6.8 fF on each comparator node, CI of d3e4834) the start-up reads 0.826 to 0.909
+       and the bit density 0.0059 to 0.0098, but the reading at ff_hot -1.142 % (README, Drawn core).
+     - open: the converter benches keep the schematic core until cM is centred on the corners (DR33)
    * - DR27
      - The OTAs' CMFB refresh switches are minimum NMOS devices, about 240 MOhm at 1.08 V at ss_cold, so
        the common mode follows the signal at large swing (the filter OTA climbed to +21 mV at 200 mVrms).

@@ -362,8 +362,8 @@ def build():
     # names for the document plot: blocks, then the main nets where they leave the arrays
     (rx0, ry0), (rx1, ry1) = refinfo["bbox"]
     notes = [("main MIM array", ax0 + 10, (ay0 + ay1) / 2, 14),
-             ("int1 and int2 integrating, int2 input, adders' x, v1, v2", ax0 + 10, (ay0 + ay1) / 2 - 22, 7),
-             ("int1 reference, input", rx0, ry0 - 16, 7), ("and dither plates", rx0, ry0 - 26, 7),
+             ("int1 and int2 integrating, int2 input, adders' v1, v2", ax0 + 10, (ay0 + ay1) / 2 - 22, 7),
+             ("int1 reference, input", rx0, ry0 - 16, 7), ("dither and x plates", rx0, ry0 - 26, 7),
              ("switch row", ROW_X0, row_y + H + 2, 7),
              ("lower channel", ax1 + 5, low_y0, 7), ("upper channel", ROW_X0, max(up_y.values()) + 3, 7)]
     spines = [spine_x[n] for n in ("vg1p", "vg1n", "o1p", "o1n")]

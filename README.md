@@ -119,13 +119,13 @@ the clock generator, the dither register and the switch drivers.
 
 ## Drawn core
 
-`layout/divider_sc.py` draws divider_sc with gdstk (`make layout`; 378 x 717 um). The core holds two arrays
+`layout/divider_sc.py` draws divider_sc with gdstk (`make layout`; 399 x 634 um). The core holds two arrays
 of 5 um MIM units in dummy rings and one row of the 126 switch leaves of `layout/leaves.py`:
 
 | part | what it holds | routing |
 |---|---|---|
-| main array, 20 x 22 inner units | int1's and int2's integrating capacitors, int2's input, the adders' x, v1 and v2 plates, copies A and B interleaved | straight met3 tracks in the channels between rows and met4 spines left of the array, a vss shield between the two plates' tracks and spines of every branch |
-| reference array, 15 columns of up to 20 units | int1's reference (20 units a net) and input (4), the adders' dither plates (4), one column a net, mirrored about the centre | one met4 strap up each column to its tgates, which sit in the row straight above it; bottom plates on buses below, risers to the lower channel |
+| main array, 20 x 22 inner units | int1's and int2's integrating capacitors, int2's input, the adders' v1 and v2 plates, copies A and B interleaved | straight met3 tracks in the channels between rows and met4 spines left of the array, a vss shield between the two plates' tracks and spines of every branch |
+| reference array, 21 columns of up to 20 units | int1's reference (20 units a net) and input (4), the adders' dither plates (4), one column a net, mirrored about the centre; right of them the adders' x plates (3), whose top plate is the comparator node | one met4 strap up each column to its tgates, which sit in the row straight above it; bottom plates on buses below, risers to the lower channel; the x inputs' bottom plates on met4 risers to the top of the upper channel |
 | switch row | the tgates and nswitches | met2 stubs to a lower and an upper channel of met3 tracks; the bottom plates' nswitches and the reference array's tgates take their ctl nets on local tracks under the row |
 
 `signoff run signoff/divider_sc.toml` passes Magic and KLayout DRC and netgen LVS, extracts the core and
@@ -133,27 +133,46 @@ runs its own bench (`benches/core.sp`, 32 cycles) on the extraction at every cor
 copy takes from the reference pins per volt of y (cL_eff), the reference-to-input ratio K_eff and their
 product in units of the corner's MIM, which the multiplying DAC's unit count must match. Each reference top
 plate carries 27.3 fF besides its capacitor (49 fF in the previous drawing) and each dither plate 13.6 fF
-(285 fF when it was in the main array). The core balances at 122.77 (ss_cold), 123.67 (tt) and 124.34 units
-(ff_hot), and the copies agree within 0.024 %. The spread of 1.27 % over the corners comes from about 48 fF
+(285 fF when it was in the main array). On the extraction of commit d3e4834 (int2 over 12 units) the copies take cL_eff of
+1307.8 and 1307.5 fF at tt, 1503.1 and 1503.7 fF at ss_cold and 1127.7 and 1127.3 fF at ff_hot, with K_eff
+5.018 and 5.011, so the core balances at 123.62 (tt), 122.77 (ss_cold) and 124.29 units (ff_hot), and the
+copies agree within 0.042 %; with a DAC of 124 units, K_eff cL_eff at tt in whole units, the core's row
+reads +0.19, +0.51 and -0.16 %. The tree keeps the schematic core's 119 units, against which the row reads
+-1.90, -1.55 and -2.18 % (int2 over 11 units). The spread of 1.23 % over the corners comes from about 48 fF
 a plate that does not follow the MIM, whose unit reads -14 % and +16 % at the extreme corners, so no whole
-or half unit of cM puts the core's row within its +-0.25 % at every corner (with 124 units it read -0.17 to
-+0.52 %); the row stays open (note "Channel routing of the drawn core loads the reference plates").
+or half unit of cM puts the core's row within its +-0.25 % at every corner; the row stays open (note "Channel routing of the drawn core loads the reference plates").
 `make coefficients` prints the loop as drawn (note "Tracks side by side put parasitic capacitance across the
 main array's branches"). The planted layout fault (`tests/faults/`) draws the reference array with the main
 array's padded unit; DRC and LVS still pass and the core's row moves by -1.4 to -1.8 points, but signoff
 counts the fault as caught only once the row passes without it.
 
-The converter benches still simulate the schematic core. A clean-clone CI run of commit bd231db put the
-extraction into every bench that uses the divider, with int2 over 12 units and the DAC at 124 units: the
-divider's bit density read 0.0059 (tt), 0.0059 (ss_cold) and 0.0078 (ff_hot), within its 0.01, the reading
--0.57, -0.19 and -1.05 %, and the start-up drive ratio at 10 mVrms 0.491, 0.440 and 0.696, so the reading
-at ff_hot, the start-up at tt and ss_cold and one of the six mismatch samples (0.384) missed their rows.
-The extraction shows why. Each comparator node carries 255 to 285 fF of wiring (190 fF of it to vss),
-which shrinks x at the comparator in rectifier mode to about 0.37 of its value, and p2 (p1 for copy B)
-couples 2.5 fF more onto one side of each adder than onto the other, an offset of about 10 mV at the
-comparator against 5 mV of signal at 10 mVrms. The steering bits still put 0.25 to 0.86 fF on the bottom
-plates, a charge that follows the bit (it was 1 to 3.6 fF, which read the density 1.2 to 1.6 % low before
-the bottom plates' nswitches took their ctl nets on local tracks).
+The adders' x plates sit in the reference array, with the comparator node on their top plate: a short strap
+to its two tgates, so that each comparator node carries 6.8 fF of wiring, where the main array's spines and
+tracks put 255 to 285 fF on it and shrank x at the comparator in rectifier mode to about 0.37 of its value;
+p2 (p1 for copy B) now couples within 0.05 fF alike onto both sides of each adder, against 2.5 fF unequal
+(note "The extracted core in the converter benches").
+
+The converter benches still simulate the schematic core, because with the extraction in them the reading
+at ff_hot misses its row. A clean-clone CI run of commit d3e4834 put the extraction into every bench that
+uses the divider, with int2 over 12 units and the DAC at 124 units (stopped after 2 hours with the six
+start-up runs with mismatch unfinished):
+
+| figure | row | tt | ss_cold | ff_hot | schematic core, CI of 53f94b8 |
+|---|---|---|---|---|---|
+| reading at 100 mVrms | within 1 % | -0.633 % | -0.236 % | -1.142 % | -0.457, -0.409, -0.569 % |
+| bit density error | at most 0.01 | 0.0078 | 0.0059 | 0.0098 | 0, 0, 0.002 |
+| start-up drive ratio, worst of 10 and 200 mVrms | at least 0.5 | 0.826 | 0.873 | 0.909 | 0.887, 0.570, 0.801 |
+| int1 phase margin | at least 60 deg | 74.8 | 67.8 | 93.3 | 74.0, 67.0, 93.3 |
+
+The start-up now passes at every corner (0.491 and 0.440 at tt and ss_cold on the first drawing, CI of
+bd231db), and the divider decides no bit against its adder's sign, but its density reads +0.490 to +0.494
+at +0.5 against -0.500 to -0.502 at -0.5, within its 0.01 by 0.0002 at ff_hot. The reading at ff_hot misses
+its 1 %: the core's spread over the corners (1.23 %) adds to the reading's own. A DAC of 123.5 units would
+move every reading up by about 0.40 %, to about -0.23, +0.17 and -0.74 % (estimated from these runs, not
+run); the issue on the exact reading centres cM on the three corners. Every bench of that run took 2.2 to
+2.5 times as long as in the CI run of 53f94b8 (converter 5003 to 5231 s, divider 4434 to 4787 s, start-up
+2148 to 3124 s), the OTA benches too (171 to 358 s), which do not use the divider, so the run's length shows
+the machine's load rather than the extraction's cost; an ota_int2 run at tt alone afterwards took 76 s.
 
 ![divider_sc as drawn (layout/plot.py)](doc/layout_divider_sc.png)
 

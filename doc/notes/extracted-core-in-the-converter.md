@@ -38,12 +38,33 @@ Read from the extraction (`signoff run signoff/divider_sc.toml`), no further ben
 
 ## Fix
 
-Not made yet. The comparator nodes and the adder nodes need short, symmetric routes away from the main
-array's spines, with the reset tgates' ctl nets on local tracks and equal neighbours for the p and n sides,
-and the start-up bench at 10 mVrms at tt and ss_cold, the divider and the converter rerun on the extraction
-before the benches take it again.
+The adders' x plates moved from the main array into the reference array (`layout/divider_sc.py`), and the
+x capacitor was turned round in `cells/divider_sc.spice`: its top plate is now the comparator node and its
+bottom plate the x input, which its tgates drive. Each x plate is a column of 3 units in the top rows of the
+reference array, a copy's p and n columns side by side between two dummy columns, right of the reference
+and input columns. The comparator node is the column's met4 strap, its piece of the band and the a stubs of
+its two tgates (the reset to vcm and the nr switch to the adder node), which sit straight above the column;
+their ctl nets run on the local tracks under the row, which every a stub of the reference array crosses
+alike. The x input rises on met4 beside its column, over the band and the row, to its own track at the top
+of the upper channel, crossed by no stub, with vcm's track under it as a shield: the first drawing of this
+fix put it next to vg1p's track, 2.46 fF of the x input onto int1's virtual ground.
 
-A drawing that was tried and not kept moved the adders' x plates into the reference array (a column each
+Extraction of the drawing (`signoff run signoff/divider_sc.toml`, commit d3e4834): each comparator node
+carries 6.8 to 6.9 fF besides its own plates, 2.0 fF of it to vss; p2 couples 0.37 and 0.42 fF onto cmpap
+and cmpan, and p1 0.55 and 0.50 fF onto cmpbp and cmpbn (2.5 fF unequal before); the comparator nodes of a
+copy share 0.33 fF. The x weight reads 3.06 units against 3.23 before, 0.975 of the chosen loop's share
+(`make coefficients`). DRC, LVS and extraction pass, and the core's own rows move by less than 0.01 %
+(balance 122.77, 123.62 and 124.29 units at ss_cold, tt and ff_hot).
+
+The clean-clone CI run of commit d3e4834 (int2 over 12 units, DAC at 124 units, the extraction in every
+bench that uses the divider) read the start-up drive ratio at 0.826 (tt), 0.873 (ss_cold) and 0.909
+(ff_hot), the bit density error at 0.0078, 0.0059 and 0.0098, and the reading at -0.633, -0.236 and
+-1.142 %. The start-up is mended; the reading at ff_hot still misses its 1 %, since the core's spread over
+the corners (1.23 %, note "Channel routing of the drawn core loads the reference plates") adds to the
+reading's own, so the converter benches keep the schematic core until cM is centred on the corners. The six
+start-up runs with mismatch were stopped unfinished after 2 hours of CI.
+
+Before this fix, a drawing that was tried and not kept moved the adders' x plates into the reference array (a column each
 under their two tgates) and turned the nr tgates round so that the comparator nodes run in the lower
 channel alone. Its extraction (no bench run; Magic DRC found three errors that were not mended) put 67 to
 69 fF on each comparator node, 19 to 33 fF of it to vss, but p2 still coupled 4.8 and 6.9 fF onto cmpap and
