@@ -48,14 +48,14 @@ ARRAY_MARGIN = 2.0   # array top (ring met3) to the first lower track edge: capm
 ROW_MARGIN = 0.6     # track edge to the row's edge: only met2 stubs cross there
 SPINE_GAP = 1.0      # from the array's last spine to the first spine of our own (>= m4.2 0.3)
 BAND_MARGIN = 3.0    # lower channel's top track to the band, and the band to the row
-REF_ORDER = ["r1apt", "r1ant", "r1bnt", "r1bpt", "s1apl", "s1anl", "s1bnl", "s1bpl",
-             "aadp", "aadn", "abdp", "abdn", "cmpan", "cmpap", "cmpbp", "cmpbn"]
-                     # top plates of the reference array: int1's reference and input, the adders' dither
-                     # plates, which face y as the reference does, and the adders' x plates, whose top
-                     # plates are the comparator nodes, a short strap from the plates to their own two tgates
 X_NETS = ["cmpan", "cmpap", "cmpbp", "cmpbn"]   # x columns: the bottom plate (the copy's x input, driven by
                      # its tgates) rises on met4 beside the column to the top of the upper channel, so that
                      # the comparator node is the strap, its band piece and two a stubs
+REF_ORDER = ["r1apt", "r1ant", "r1bnt", "r1bpt", "s1apl", "s1anl", "s1bnl", "s1bpl",
+             "aadp", "aadn", "abdp", "abdn"] + X_NETS
+                     # top plates of the reference array: int1's reference and input, the adders' dither
+                     # plates, which face y as the reference does, and the adders' x plates, whose top
+                     # plates are the comparator nodes, a short strap from the plates to their own two tgates
 DROP_GAP = 2.2       # extra gap before each local-ctl group (the tgates, the input nswitches) for its met4 drops
 ROW_X0 = 8.0         # first leaf's left edge: room on the left for the vss tie to the dummy ring
 
@@ -293,7 +293,9 @@ def build():
             if n in spine_x:
                 x0 = min(x0, spine_x[n] - TW / 2)
                 square(top, VIA3, spine_x[n], ty, mim.VIA3_W)
-            x1 = max(max(xs) + V2_PAD / 2, up_ends.get(n, -1e9) + TW / 2) if ys is up_y else max(xs) + V2_PAD / 2
+            x1 = max(xs) + V2_PAD / 2
+            if ys is up_y and n in up_ends:
+                x1 = max(x1, up_ends[n] + TW / 2)
             rect(top, M3, x0, ty - TW / 2, x1, ty + TW / 2)
             if n in ports and n not in labelled:
                 top.add(gdstk.Label(n, (snap(max(xs)), ty), layer=M3_LABEL[0], texttype=M3_LABEL[1]))
@@ -434,8 +436,8 @@ def x_riser(cols, n):
 
 
 def ref_array(top, ref, cols, bstubs, band_y, low_y, info, low, up_y):
-    """The 80 reference and 16 input units, one column a net (REF_COLS), between two dummy columns tied
-    to vss; the reference columns fill all REF_ROWS rows, the input columns the middle rows, so that K = 5
+    """The 80 reference, 16 input, 16 dither and 12 x units, one column a net (REF_COLS), between dummy
+    columns tied to vss; the reference columns fill all REF_ROWS rows, the input columns the middle rows, so that K = 5
     is set by units of one array. Top plates: one met4 strap up each column over its own units to the
     band, where a short met3 piece meets the net's two tgates straight above. Bottom plates: met3 bridges
     down each column, out at the bottom to one met3 bus a net below the array, and by a met4 riser left of
@@ -451,8 +453,7 @@ def ref_array(top, ref, cols, bstubs, band_y, low_y, info, low, up_y):
     ytop = min(band_y.values()) - TW / 2 - REF_MARGIN - E              # top capm edge of the top row
     Y0 = snap(ytop - W - (REF_ROWS - 1) * PX)
     ys = [snap(Y0 + r * PX) for r in range(REF_ROWS)]
-    dummy_rows = {c: (col_rows(None) if n is None else INPUT_ROWS if n == "-" else X_ROWS)
-                  for c, n in enumerate(REF_COLS) if n in (None, "-", "+")}
+    dummy_rows = {c: col_rows(n) for c, n in enumerate(REF_COLS) if n in (None, "-", "+")}
     for c, x in enumerate(xs):
         n = REF_COLS[c]
         for r in (dummy_rows[c] if c in dummy_rows else col_rows(n)):
