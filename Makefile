@@ -25,11 +25,10 @@ signoff: layout
 		fi; \
 	done
 
-# the drawn core, divider_sc, and its netlist less the undrawn wire estimates, for DRC, LVS and extraction
+# the drawn core, divider_sc, for DRC, LVS and extraction
 layout:
 	mkdir -p build/layout
 	$(PYTHON) layout/divider_sc.py build/layout/divider_sc.gds
-	grep -v '^cw' cells/divider_sc.spice > build/layout/divider_sc.lvs.spice
 
 # loop coefficients of the drawn core from its extraction (signoff run signoff/divider_sc.toml first), checked
 # against the range the bit-true loop was run over; writes model/core_coefficients.toml for make loop

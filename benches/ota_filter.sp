@@ -48,9 +48,9 @@ rchb chbs chb 100
 vxp xp 0 pwl(0 {vdd/2} {warm/fs} {vdd/2} {warm/fs+edge} {vdd/2+x/2})
 vxn xn 0 pwl(0 {vdd/2} {warm/fs} {vdd/2} {warm/fs+edge} {vdd/2-x/2})
 
-* multiplying DAC copies, 119 units a side each
-xcmp mp mrp sky130_fd_pr__cap_mim_m3_1 w=50 l=59.5
-xcmn mn mrn sky130_fd_pr__cap_mim_m3_1 w=50 l=59.5
+* multiplying DAC copies, 125 units a side each
+xcmp mp mrp sky130_fd_pr__cap_mim_m3_1 w=50 l=62.5
+xcmn mn mrn sky130_fd_pr__cap_mim_m3_1 w=50 l=62.5
 xs1 mp xp p1d p1db vdd 0 tgate_wide
 xs2 mp vcm p2d p2db vdd 0 tgate_wide
 xs3 mrp vcmi p1 0 nswitch_wide
@@ -59,8 +59,8 @@ xs5 mn xn p1d p1db vdd 0 tgate_wide
 xs6 mn vcm p2d p2db vdd 0 tgate_wide
 xs7 mrn vcmi p1 0 nswitch_wide
 xs8 mrn vgn p2 0 nswitch_wide
-xcmbp mbp mbrp sky130_fd_pr__cap_mim_m3_1 w=50 l=59.5
-xcmbn mbn mbrn sky130_fd_pr__cap_mim_m3_1 w=50 l=59.5
+xcmbp mbp mbrp sky130_fd_pr__cap_mim_m3_1 w=50 l=62.5
+xcmbn mbn mbrn sky130_fd_pr__cap_mim_m3_1 w=50 l=62.5
 xsb1 mbp xp p2d p2db vdd 0 tgate_wide
 xsb2 mbp vcm p1d p1db vdd 0 tgate_wide
 xsb3 mbrp vcmi p2 0 nswitch_wide

@@ -67,9 +67,9 @@ xsb6 cbn vcm p1d p1db vdd 0 tgate
 xsb7 cbrn vcmi p2 0 nswitch
 xsb8 cbrn vgn p1 0 nswitch
 
-* integrating capacitors, 11 units a side
-xcip on vgp sky130_fd_pr__cap_mim_m3_1 w=10 l=27.5
-xcin op vgn sky130_fd_pr__cap_mim_m3_1 w=10 l=27.5
+* integrating capacitors, 12 units a side
+xcip on vgp sky130_fd_pr__cap_mim_m3_1 w=10 l=30
+xcin op vgn sky130_fd_pr__cap_mim_m3_1 w=10 l=30
 
 * OTA, loop broken at its input for the loop gain
 vinjp vgpa vgp dc 0 ac 0.5

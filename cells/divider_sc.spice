@@ -1,6 +1,5 @@
 * Divider switched-capacitor core
-* Drawn by layout/divider_sc.py. The cw* lines are wire estimates for the schematic runs; make layout
-* writes this netlist without them for LVS, since they are not drawn devices.
+* Drawn by layout/divider_sc.py; the converter benches simulate its extraction, so no wire estimates here.
 .subckt divider_sc inp inn refp refn vg1p vg1n o1p o1n vg2p vg2n o2p o2n cmpap cmpan cmpbp cmpbn ovap ovan ovbp ovbn vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db t1p t1n t2p t2n rs rsb nr nrb ditherap ditherapb ditheran ditheranb ditherbp ditherbpb ditherbn ditherbnb vdd vss
 
 * int1 input, copies A and B
@@ -13,7 +12,6 @@ xss1ap0 s1apl inn p1d p1db vdd vss tgate
 xss1ap1 s1apr vcmi p1 vss nswitch
 xss1ap2 s1apl vcm p2d p2db vdd vss tgate
 xss1ap3 s1apr vg1p p2 vss nswitch
-cws1apr s1apr vss 5f
 xcs1an0 s1anl s1anr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcs1an1 s1anl s1anr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcs1an2 s1anl s1anr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -22,7 +20,6 @@ xss1an0 s1anl inp p1d p1db vdd vss tgate
 xss1an1 s1anr vcmi p1 vss nswitch
 xss1an2 s1anl vcm p2d p2db vdd vss tgate
 xss1an3 s1anr vg1n p2 vss nswitch
-cws1anr s1anr vss 5f
 
 xcs1bp0 s1bpl s1bpr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcs1bp1 s1bpl s1bpr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -32,7 +29,6 @@ xss1bp0 s1bpl inn p2d p2db vdd vss tgate
 xss1bp1 s1bpr vcmi p2 vss nswitch
 xss1bp2 s1bpl vcm p1d p1db vdd vss tgate
 xss1bp3 s1bpr vg1p p1 vss nswitch
-cws1bpr s1bpr vss 5f
 xcs1bn0 s1bnl s1bnr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcs1bn1 s1bnl s1bnr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcs1bn2 s1bnl s1bnr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -41,7 +37,6 @@ xss1bn0 s1bnl inp p2d p2db vdd vss tgate
 xss1bn1 s1bnr vcmi p2 vss nswitch
 xss1bn2 s1bnl vcm p1d p1db vdd vss tgate
 xss1bn3 s1bnr vg1n p1 vss nswitch
-cws1bnr s1bnr vss 5f
 
 * int1 reference, copies A and B, top plate to y
 * 20 units, about 1.06 pF a side a copy, sets cL
@@ -66,14 +61,12 @@ xcr1ap17 r1apt r1apb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcr1ap18 r1apt r1apb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcr1ap19 r1apt r1apb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * Minimum lvt gates keep the y-side load small: the two off gates load the top plate with 1.0 fF
-* (junctions and overlap, from .ac at tt), and the strap is taken as 5 fF, so 6 fF against 17 fF.
+* (junctions and overlap, from .ac at tt).
 xsr1ap0 r1apt refp p1d p1db vdd vss tgate
 xsr1ap1 r1apt vcm p2d p2db vdd vss tgate
-cwr1apt r1apt vss 5f
 xsr1ap2 r1apb vcmi p1 vss nswitch
 xsr1ap3 r1apb vg1p t2p vss nswitch
 xsr1ap4 r1apb vg1n t2n vss nswitch
-cwr1apb r1apb vss 5f
 xcr1an0 r1ant r1anb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcr1an1 r1ant r1anb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcr1an2 r1ant r1anb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -96,11 +89,9 @@ xcr1an18 r1ant r1anb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcr1an19 r1ant r1anb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xsr1an0 r1ant refn p1d p1db vdd vss tgate
 xsr1an1 r1ant vcm p2d p2db vdd vss tgate
-cwr1ant r1ant vss 5f
 xsr1an2 r1anb vcmi p1 vss nswitch
 xsr1an3 r1anb vg1n t2p vss nswitch
 xsr1an4 r1anb vg1p t2n vss nswitch
-cwr1anb r1anb vss 5f
 
 xcr1bp0 r1bpt r1bpb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcr1bp1 r1bpt r1bpb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -124,11 +115,9 @@ xcr1bp18 r1bpt r1bpb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcr1bp19 r1bpt r1bpb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xsr1bp0 r1bpt refp p2d p2db vdd vss tgate
 xsr1bp1 r1bpt vcm p1d p1db vdd vss tgate
-cwr1bpt r1bpt vss 5f
 xsr1bp2 r1bpb vcmi p2 vss nswitch
 xsr1bp3 r1bpb vg1p t1p vss nswitch
 xsr1bp4 r1bpb vg1n t1n vss nswitch
-cwr1bpb r1bpb vss 5f
 xcr1bn0 r1bnt r1bnb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcr1bn1 r1bnt r1bnb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcr1bn2 r1bnt r1bnb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -151,11 +140,9 @@ xcr1bn18 r1bnt r1bnb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcr1bn19 r1bnt r1bnb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xsr1bn0 r1bnt refn p2d p2db vdd vss tgate
 xsr1bn1 r1bnt vcm p1d p1db vdd vss tgate
-cwr1bnt r1bnt vss 5f
 xsr1bn2 r1bnb vcmi p2 vss nswitch
 xsr1bn3 r1bnb vg1n t1p vss nswitch
 xsr1bn4 r1bnb vg1p t1n vss nswitch
-cwr1bnb r1bnb vss 5f
 
 * int1 integrating, shared by both copies
 * 34 units: a1 of 2/17 keeps v1 under 0.28 V a side with crest-factor-3 pulses and the dither;
@@ -237,14 +224,12 @@ xss2ap0 s2apl o1n p1d p1db vdd vss tgate
 xss2ap1 s2apr vcmi p1 vss nswitch
 xss2ap2 s2apl vcm p2d p2db vdd vss tgate
 xss2ap3 s2apr vg2p p2 vss nswitch
-cws2apr s2apr vss 5f
 xcs2an0 s2anl s2anr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcs2an1 s2anl s2anr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xss2an0 s2anl o1p p1d p1db vdd vss tgate
 xss2an1 s2anr vcmi p1 vss nswitch
 xss2an2 s2anl vcm p2d p2db vdd vss tgate
 xss2an3 s2anr vg2n p2 vss nswitch
-cws2anr s2anr vss 5f
 
 xcs2bp0 s2bpl s2bpr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcs2bp1 s2bpl s2bpr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -252,17 +237,16 @@ xss2bp0 s2bpl o1n p2d p2db vdd vss tgate
 xss2bp1 s2bpr vcmi p2 vss nswitch
 xss2bp2 s2bpl vcm p1d p1db vdd vss tgate
 xss2bp3 s2bpr vg2p p1 vss nswitch
-cws2bpr s2bpr vss 5f
 xcs2bn0 s2bnl s2bnr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcs2bn1 s2bnl s2bnr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xss2bn0 s2bnl o1p p2d p2db vdd vss tgate
 xss2bn1 s2bnr vcmi p2 vss nswitch
 xss2bn2 s2bnl vcm p1d p1db vdd vss tgate
 xss2bn3 s2bnr vg2n p1 vss nswitch
-cws2bnr s2bnr vss 5f
 
 * int2 integrating, shared
-* 11 units: a2 of 2/11, and v2's adder weight of 46 keeps a1*a2*w2 of the NTF
+* 12 units: the drawing puts 0.37 units across int2's input plates and 0.7 across these, so a2 is
+* 2.37/12.7, within 3 % of the loop's 2/11; v2's adder weight of 46 keeps a1*a2*w2 of the NTF
 xci2p0 o2n vg2p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xci2p1 o2n vg2p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xci2p2 o2n vg2p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -274,6 +258,7 @@ xci2p7 o2n vg2p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xci2p8 o2n vg2p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xci2p9 o2n vg2p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xci2p10 o2n vg2p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xci2p11 o2n vg2p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xci2n0 o2p vg2n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xci2n1 o2p vg2n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xci2n2 o2p vg2n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -285,6 +270,7 @@ xci2n7 o2p vg2n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xci2n8 o2p vg2n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xci2n9 o2p vg2n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xci2n10 o2p vg2n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xci2n11 o2p vg2n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * integrator reset
 xsrst0 vg1p vcmi rs vss nswitch
@@ -383,8 +369,6 @@ xcaadp3 aadp aapg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xsaadp0 aadp refp ditherap ditherapb vdd vss tgate
 xsaadp1 aadp refn ditheran ditheranb vdd vss tgate
 xsaadp2 aadp vcm p2 p2b vdd vss tgate
-cwap cmpap vss 5f
-cwagp aapg vss 5f
 xazeron cmpan vcm p2 p2b vdd vss tgate
 xcaaxn0 cmpan aaxn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcaaxn1 cmpan aaxn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -467,8 +451,6 @@ xcaadn3 aadn aang sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xsaadn0 aadn refn ditherap ditherapb vdd vss tgate
 xsaadn1 aadn refp ditheran ditheranb vdd vss tgate
 xsaadn2 aadn vcm p2 p2b vdd vss tgate
-cwan cmpan vss 5f
-cwagn aang vss 5f
 
 * feed-forward adder B, tracks in p2 and resets in p1
 xbzerop cmpbp vcm p1 p1b vdd vss tgate
@@ -553,8 +535,6 @@ xcabdp3 abdp abpg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xsabdp0 abdp refp ditherbp ditherbpb vdd vss tgate
 xsabdp1 abdp refn ditherbn ditherbnb vdd vss tgate
 xsabdp2 abdp vcm p1 p1b vdd vss tgate
-cwbp cmpbp vss 5f
-cwbgp abpg vss 5f
 xbzeron cmpbn vcm p1 p1b vdd vss tgate
 xcabxn0 cmpbn abxn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcabxn1 cmpbn abxn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -637,8 +617,6 @@ xcabdn3 abdn abng sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xsabdn0 abdn refn ditherbp ditherbpb vdd vss tgate
 xsabdn1 abdn refp ditherbn ditherbnb vdd vss tgate
 xsabdn2 abdn vcm p1 p1b vdd vss tgate
-cwbn cmpbn vss 5f
-cwbgn abng vss 5f
 
 * overload detectors, threshold 7/4 of vcm - vcmi, 0.69 V at tt
 xsoapz0 ovap vcm p1 p1b vdd vss tgate
@@ -657,7 +635,6 @@ xcoapt5 oaptl ovap sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcoapt6 oaptl ovap sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xsoapt0 oaptl vcmi p2d p2db vdd vss tgate
 xsoapt1 oaptl vcm p1 p1b vdd vss tgate
-cwoapn ovap vss 5f
 xsoanz0 ovan vcm p1 p1b vdd vss tgate
 xcoanv0 oanvl ovan sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcoanv1 oanvl ovan sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -674,7 +651,6 @@ xcoant5 oantl ovan sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcoant6 oantl ovan sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xsoant0 oantl vcm p2d p2db vdd vss tgate
 xsoant1 oantl vcm p1 p1b vdd vss tgate
-cwoann ovan vss 5f
 xsobpz0 ovbp vcm p1 p1b vdd vss tgate
 xcobpv0 obpvl ovbp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcobpv1 obpvl ovbp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -691,7 +667,6 @@ xcobpt5 obptl ovbp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcobpt6 obptl ovbp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xsobpt0 obptl vcmi p2d p2db vdd vss tgate
 xsobpt1 obptl vcm p1 p1b vdd vss tgate
-cwobpn ovbp vss 5f
 xsobnz0 ovbn vcm p1 p1b vdd vss tgate
 xcobnv0 obnvl ovbn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcobnv1 obnvl ovbn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -708,5 +683,4 @@ xcobnt5 obntl ovbn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcobnt6 obntl ovbn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xsobnt0 obntl vcm p2d p2db vdd vss tgate
 xsobnt1 obntl vcm p1 p1b vdd vss tgate
-cwobnn ovbn vss 5f
 .ends

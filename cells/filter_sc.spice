@@ -4,8 +4,11 @@
 
 * DAC copy A, inp, samples in p1
 xcmap0 mapl mapr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* 119 units, K times cL_eff: 20 reference units, 3.78 of the dither capacitor (4 units less its share
-* of the 72-unit adder) and the y-side wiring
+* 125 units, provisional: K_eff times cL_eff of the extracted core reads 122.77, 123.62 and 124.29 units
+* at ss_cold, tt and ff_hot (core bench: 20.3 reference units with their plates' wiring, 3.78 of the dither
+* capacitor and its plates' wiring); the converter on the extraction reads 0.8 to 1.0 % below what that
+* predicts (0.4 to 0.6 % on the schematic core), and 125 units centre its three readings (124 read
+* -1.14 % at ff_hot)
 xcmap1 mapl mapr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcmap2 mapl mapr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcmap3 mapl mapr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -124,6 +127,12 @@ xcmap115 mapl mapr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcmap116 mapl mapr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcmap117 mapl mapr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcmap118 mapl mapr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcmap119 mapl mapr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcmap120 mapl mapr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcmap121 mapl mapr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcmap122 mapl mapr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcmap123 mapl mapr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcmap124 mapl mapr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xsmap1 mapl inp p1d p1db vdd vss tgate_wide
 * three tgate units, 5.3 pF settles within the phase at ss_cold
 xsmap2 mapr vcmi p1 vss nswitch_wide
@@ -253,6 +262,12 @@ xcman115 manl manr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcman116 manl manr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcman117 manl manr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcman118 manl manr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcman119 manl manr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcman120 manl manr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcman121 manl manr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcman122 manl manr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcman123 manl manr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcman124 manl manr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xsman1 manl inn p1d p1db vdd vss tgate_wide
 xsman2 manr vcmi p1 vss nswitch_wide
 xsman3 manl vcm p2d p2db vdd vss tgate_wide
@@ -381,6 +396,12 @@ xcmbp115 mbpl mbpr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcmbp116 mbpl mbpr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcmbp117 mbpl mbpr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcmbp118 mbpl mbpr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcmbp119 mbpl mbpr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcmbp120 mbpl mbpr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcmbp121 mbpl mbpr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcmbp122 mbpl mbpr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcmbp123 mbpl mbpr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcmbp124 mbpl mbpr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xsmbp1 mbpl inp p2d p2db vdd vss tgate_wide
 xsmbp2 mbpr vcmi p2 vss nswitch_wide
 xsmbp3 mbpl vcm p1d p1db vdd vss tgate_wide
@@ -509,6 +530,12 @@ xcmbn115 mbnl mbnr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcmbn116 mbnl mbnr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcmbn117 mbnl mbnr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcmbn118 mbnl mbnr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcmbn119 mbnl mbnr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcmbn120 mbnl mbnr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcmbn121 mbnl mbnr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcmbn122 mbnl mbnr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcmbn123 mbnl mbnr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcmbn124 mbnl mbnr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xsmbn1 mbnl inn p2d p2db vdd vss tgate_wide
 xsmbn2 mbnr vcmi p2 vss nswitch_wide
 xsmbn3 mbnl vcm p1d p1db vdd vss tgate_wide

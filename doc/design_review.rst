@@ -42,9 +42,10 @@ First review
      - Junctions, overlaps and routing on the y side of the reference capacitors draw charge that never
        reaches int1, so the gain reads low.
      - high
-     - The y-side switches are minimum transmission gates; cL_eff is measured on the extracted core and
-       cM to be sized to K_eff cL_eff at tt, 124 units, once the converter benches take the extraction.
-     - The core bench of signoff/divider_sc.toml (core_gain, copy_split, balance), then gain_error.
+     - The y-side switches are minimum transmission gates; cL_eff is measured on the extracted core, and
+       the converter benches simulate the extraction with cM at 125 units, which centre their readings.
+     - The core bench of signoff/divider_sc.toml (core_gain, copy_split, balance), the converter bench on
+       the extraction, then gain_error.
      - built: the core's rows (core_gain open over the corners, DR33); gain_error waits for the model
    * - DR4
      - Only C_avg preset, so the first transfer of the empty IDCT capacitor takes CI*y out of the counted
@@ -204,7 +205,8 @@ specification and the changed plan and a bit-true loop of its own.
        charge never reaches int1, so the reading falls by sqrt(20/(20 + Cd)).
      - high
      - Cd counted in cL_eff: 20 reference units plus 4 (1 - 4/72) of the dither with the adder of DR25,
-       so cM is 119 units a copy.
+       so cM was 119 units a copy on the schematic core; on the extraction the core bench counts it with
+       the plates' wiring, and cM is 125 units (DR26).
      - Bench converter, row reading at every corner. The drawn core's cL_eff row must take all the charge.
      - fixed in filter_sc
    * - DR18
@@ -222,10 +224,11 @@ specification and the changed plan and a bit-true loop of its own.
    * - DR19
      - cM in whole units leaves up to 0.25 % in y, the whole systematic gain budget.
      - medium
-     - 119 units against 118.9 from cL_eff leaves +0.05 %. A fractional trim waits for the extracted
-       cL_eff.
-     - The drawn core's cL_eff row and gain_error.
-     - open, drawn core not built
+     - On the extraction K_eff cL_eff reads 122.77 to 124.29 units over the corners (core bench), and the
+       converter reads 0.8 to 1.0 % below what that predicts; 125 whole units put the converter's readings
+       at -0.28, +0.14 and -0.72 % (signoff sim, tt, ss_cold, ff_hot). No fractional trim.
+     - The drawn core's cL_eff row, the converter bench, and gain_error.
+     - open: cM is provisional until the budget has a column for each corner (DR24, DR33)
    * - DR20
      - The pin-side plate parasitic of an IDCT set raises the filter gain by Cpb/(2 CI), +0.6 % with the
        bottom plate to the pin.
@@ -316,8 +319,10 @@ the order, the adder, the dither's source and the overload path stay, so no furt
        (clean-clone CI of bd231db, DAC at 124 units) the start-up at 10 mVrms, one mismatch sample and the
        ff_hot reading missed their rows, from the comparator nodes' wiring; with the x plates in the
        reference array (6.8 fF on each comparator node, CI of d3e4834) the start-up reads 0.826 to 0.909
-       and the bit density 0.0059 to 0.0098, but the reading at ff_hot -1.142 % (README, Drawn core).
-     - open: the converter benches keep the schematic core until cM is centred on the corners (DR33)
+       and the bit density 0.0059 to 0.0098, but the reading at ff_hot -1.142 %. With cM at 125 units the
+       converter on the extraction reads -0.28, +0.14 and -0.72 % (tt, ss_cold, ff_hot); every bench that
+       uses the divider simulates the extraction (README, Drawn core).
+     - fixed: the extraction is in the converter benches; the core's own row stays open (DR33)
    * - DR27
      - The OTAs' CMFB refresh switches are minimum NMOS devices, about 240 MOhm at 1.08 V at ss_cold, so
        the common mode follows the signal at large swing (the filter OTA climbed to +21 mV at 200 mVrms).
@@ -376,8 +381,9 @@ the order, the adder, the dither's source and the overload path stay, so no furt
        corner; cM set to centre the corners.
      - Each reference plate carries 27.3 fF, each dither plate 13.6 fF (extraction). The core bench reads
        the MIM unit at -14 and +16 % at ff_hot and ss_cold, so about 48 fF a plate spreads the core's
-       balance by 1.27 % and its row read -0.17 to +0.52 % with the DAC at 124 units, against +-0.25 % (note "Channel routing of the
-       drawn core loads the reference plates").
+       balance by 1.23 % and its row read -0.16 to +0.51 % with the DAC at 124 units and +0.33 to +0.92 %
+       at 125, against +-0.25 % (note "Channel routing of the drawn core loads the reference plates"). The
+       converter on the extraction reads -0.28, +0.14 and -0.72 % with 125 units.
      - open: the core's spread over the corners and the error budget by corner
    * - DR34
      - The fair grid and the model's samples do not fit CI's 75 minutes on 8 cores.
@@ -400,13 +406,14 @@ the order, the adder, the dither's source and the overload path stay, so no furt
        the loop run on the drawn core's own capacitors.
      - Loop choice, section Sensitivity to the drawing: +0.137 to +0.199 % FS over int1's coefficient,
        +0.157 to +0.202 % FS over the adder's weights (bit-true loop). make coefficients on the extraction of
-       the drawing in the tree (int2 over 11 units, as the schematic core): int1 0.965, int2 1.10 to 1.12,
-       adder shares 1.027, 1.003, 1.000 and 0.969 of the chosen loop's; make loop on it reads the drawn core's
-       row at +0.212 % FS, v2 0.72 V. With int2 over 12 units it read -0.130 % FS, v2 0.49 V, so the drawing
-       returns to 12 units when the converter benches take the extraction. The first extractions read
+       the drawing with int2 over 11 units: int1 0.965, int2 1.10 to 1.12, adder shares 1.027, 1.003, 1.000
+       and 0.969 of the chosen loop's; make loop on it reads the drawn core's row at +0.212 % FS, v2 0.72 V.
+       On the final extraction (int2 over 12 units, the x plates in the reference array): int1 0.966, int2
+       0.993 to 1.013, adder shares 0.975, 1.005, 1.002 and 0.972; make loop reads the drawn core's row at
+       +0.139 % FS, v2 0.49 V (doc/loop_choice.rst). The first extractions read
        +1.14 % FS, until every branch of the main array was shielded (note "Tracks side by side put
        parasitic capacitance across the main array's branches").
-     - fixed for the loop's coefficients; int2's unit count follows the core that the benches simulate
+     - fixed: the benches simulate the extraction with int2 over 12 units
    * - DR37
      - 2 kHz tones were inside the crest row.
      - medium

@@ -63,3 +63,30 @@ it; its figures here are from `signoff sim` runs.
 The remainder is the part that this budget does not explain. The solver pair was run on commit 4bec831, before
 the OTA reset short and the dynamic divide-by-two, and no pair was run at ss_cold, so both remainders still
 hold an unmeasured part of the solver's share.
+
+On the extracted core
+---------------------
+
+The table above is the schematic core's. Since the drawn core's extraction is in every bench that uses the
+divider, the core's share is measured on the extraction by the core bench of signoff/divider_sc.toml, and the
+whole converter's reading by bench converter (`signoff sim` at each corner, on the tree that put the DAC at
+125 units; figures from the extracted core):
+
+=======================================================  ==========  ==========  ==========
+figure                                                   tt          ss_cold     ff_hot
+=======================================================  ==========  ==========  ==========
+K_eff cL_eff of the extracted core, units of the corner  123.62      122.77      124.29
+core's share with cM of 125 units (core_gain)            +0.60 %     +0.92 %     +0.33 %
+reading of the whole converter, cM of 125 units          -0.28 %     +0.14 %     -0.72 %
+remainder against the core's share                       -0.88 %     -0.78 %     -1.05 %
+reading with cM of 124 units (CI of commit d3e4834)      -0.63 %     -0.24 %     -1.14 %
+=======================================================  ==========  ==========  ==========
+
+On the schematic core (CI of commit 53f94b8, reading -0.457, -0.409 and -0.569 %, cM of 119 units against
+118.9) the same remainder was about -0.50, -0.45 and -0.61 %: the solver's share, the packets and the
+filter's rows of the table above. The extraction adds about 0.3 to 0.45 % more at every corner, which no
+block run here isolates. The divider's bit density on the extraction (CI of commit d3e4834)
+reads +0.490 to +0.494 at a ratio of +0.5 and -0.500 to -0.502 at -0.5, against +0.500 and -0.500 on the
+schematic core; the steering bits' charge on the bottom plates (0.25 to 0.86 fF a plate) was estimated at
+about 0.1 % of the reading. cM of 125 units is provisional: it centres the three readings, and the issue on
+the exact reading sets it from a budget with a column for each corner.

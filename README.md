@@ -15,9 +15,9 @@ reverse, so the loop decides 512 thousand times a second on the 256 kHz clock. A
 4 unit capacitors a side, switched to +y or -y by a 15-stage shift register, keeps the bit pattern from
 locking to a coherent input. The loop's choice and its bit-true figures are in `doc/loop_choice.rst`.
 
-This cut is transistors throughout, simulated as schematics. The divider's switched-capacitor core is
-drawn and judged on its own extraction (section Drawn core), but the converter benches do not simulate the
-extraction yet. The Python model and the datasheet are not built yet (see `signoff/pending`).
+This cut is transistors throughout. The divider's switched-capacitor core is drawn, and every bench that
+uses the divider simulates its extraction (section Drawn core); the other blocks are simulated as
+schematics. The Python model and the datasheet are not built yet (see `signoff/pending`).
 
 ## Block diagram
 
@@ -31,7 +31,7 @@ inp/inn --+-> int1 (chopped OTA) --> int2 (OTA) --+                             
           |      +-- reference capacitors, 20 units a side a copy, sample y from avgp/avgn
           |                                         prbs (x^15 + x^14 + 1) --> dither selects
           |
-          +-> multiplying DAC, 119 units a side a copy --> IDCT filter, two CI sets (chopped OTA) --> avgp/avgn
+          +-> multiplying DAC, 125 units a side a copy --> IDCT filter, two CI sets (chopped OTA) --> avgp/avgn
                                                                                                  |
                                                                                   C_avg 16.4 nF, off-chip
 clk --> clockgen: p1 p1d p2 p2d, chopping clock at fs/2      ibias --> bias --> vref: VCM, VCMI buffered
@@ -137,14 +137,15 @@ plate carries 27.3 fF besides its capacitor (49 fF in the previous drawing) and 
 1307.8 and 1307.5 fF at tt, 1503.1 and 1503.7 fF at ss_cold and 1127.7 and 1127.3 fF at ff_hot, with K_eff
 5.018 and 5.011, so the core balances at 123.62 (tt), 122.77 (ss_cold) and 124.29 units (ff_hot), and the
 copies agree within 0.042 %; with a DAC of 124 units, K_eff cL_eff at tt in whole units, the core's row
-reads +0.19, +0.51 and -0.16 %. The tree keeps the schematic core's 119 units, against which the row reads
--1.90, -1.55 and -2.18 % (int2 over 11 units). The spread of 1.23 % over the corners comes from about 48 fF
+reads +0.19, +0.51 and -0.16 %, and with the tree's 125 units +0.60, +0.92 and +0.33 % (the DAC's count is
+read from cells/filter_sc.spice). The spread of 1.23 % over the corners comes from about 48 fF
 a plate that does not follow the MIM, whose unit reads -14 % and +16 % at the extreme corners, so no whole
 or half unit of cM puts the core's row within its +-0.25 % at every corner; the row stays open (note "Channel routing of the drawn core loads the reference plates").
 `make coefficients` prints the loop as drawn (note "Tracks side by side put parasitic capacitance across the
 main array's branches"). The planted layout fault (`tests/faults/`) draws the reference array with the main
-array's padded unit; DRC and LVS still pass and the core's row moves by -1.4 to -1.8 points, but signoff
-counts the fault as caught only once the row passes without it.
+array's padded unit; DRC and LVS still pass and the core's row moves by -1.64, -1.40 and -1.89 points (tt,
+ss_cold, ff_hot; to -1.04, -0.48 and -1.56 % with 125 units), but signoff counts the fault as caught only
+once the row passes without it.
 
 The adders' x plates sit in the reference array, with the comparator node on their top plate: a short strap
 to its two tgates, so that each comparator node carries 6.8 fF of wiring, where the main array's spines and
@@ -152,27 +153,29 @@ tracks put 255 to 285 fF on it and shrank x at the comparator in rectifier mode 
 p2 (p1 for copy B) now couples within 0.05 fF alike onto both sides of each adder, against 2.5 fF unequal
 (note "The extracted core in the converter benches").
 
-The converter benches still simulate the schematic core, because with the extraction in them the reading
-at ff_hot misses its row. A clean-clone CI run of commit d3e4834 put the extraction into every bench that
-uses the divider, with int2 over 12 units and the DAC at 124 units (stopped after 2 hours with the six
-start-up runs with mismatch unfinished):
+Every bench that uses the divider simulates this extraction (`[[cell]]` divider_sc with its layout in
+`signoff/trms.toml`; a run deck of the converter holds the extracted divider_sc, 2073 coupling capacitors
+and its flat devices). int2 is drawn over 12 units: on the extraction its coefficient reads 0.993 to 1.013
+of the loop's, and `make loop` reads the drawn core's row of the crest grid at +0.139 % FS with v2 at
+0.49 V (doc/loop_choice.rst, bit-true loop on the extracted capacitors), against +0.212 % FS and 0.72 V
+over 11 units.
 
-| figure | row | tt | ss_cold | ff_hot | schematic core, CI of 53f94b8 |
-|---|---|---|---|---|---|
-| reading at 100 mVrms | within 1 % | -0.633 % | -0.236 % | -1.142 % | -0.457, -0.409, -0.569 % |
-| bit density error | at most 0.01 | 0.0078 | 0.0059 | 0.0098 | 0, 0, 0.002 |
-| start-up drive ratio, worst of 10 and 200 mVrms | at least 0.5 | 0.826 | 0.873 | 0.909 | 0.887, 0.570, 0.801 |
-| int1 phase margin | at least 60 deg | 74.8 | 67.8 | 93.3 | 74.0, 67.0, 93.3 |
+The multiplying DAC holds 125 units a copy. K_eff cL_eff of the extraction reads 122.77 to 124.29 units
+over the corners, but the converter on the extraction reads 0.8 to 1.0 % below what the core bench predicts
+(0.4 to 0.6 % on the schematic core; page "Reading error budget", section On the extracted core). With 124
+units, K_eff cL_eff at tt in whole units, the reading at ff_hot missed its 1 % (CI of commit d3e4834); with
+125 units, which centre the three readings, `signoff sim` of the converter read:
 
-The start-up now passes at every corner (0.491 and 0.440 at tt and ss_cold on the first drawing, CI of
-bd231db), and the divider decides no bit against its adder's sign, but its density reads +0.490 to +0.494
-at +0.5 against -0.500 to -0.502 at -0.5, within its 0.01 by 0.0002 at ff_hot. The reading at ff_hot misses
-its 1 %: the core's spread over the corners (1.23 %) adds to the reading's own. A DAC of 123.5 units would
-move every reading up by about 0.40 %, to about -0.23, +0.17 and -0.74 % (estimated from these runs, not
-run); the issue on the exact reading centres cM on the three corners. Every bench of that run took 2.2 to
-2.5 times as long as in the CI run of 53f94b8 (converter 5003 to 5231 s, divider 4434 to 4787 s, start-up
-2148 to 3124 s), the OTA benches too (171 to 358 s), which do not use the divider, so the run's length shows
-the machine's load rather than the extraction's cost; an ota_int2 run at tt alone afterwards took 76 s.
+| figure | row | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| reading, DAC at 124 units (CI of d3e4834) | within 1 % | -0.633 % | -0.236 % | -1.142 % |
+| reading, DAC at 125 units (signoff sim, extraction) | within 1 % | -0.276 % | +0.143 % | -0.724 % |
+| core_gain at 125 units (core bench) | within 0.25 % | +0.60 % | +0.92 % | +0.33 % |
+
+This cM is provisional: the issue on the exact reading sets it from an error budget with a column for each
+corner. The start-up with mismatch now runs the start-up alone: the offset test's elements on int1's OTA
+inputs made every step of the extracted converter many times slower, and the offsets of a sample are
+measured by the design bench startup_offsets (note "Offset test elements slow the extracted start-up run").
 
 ![divider_sc as drawn (layout/plot.py)](doc/layout_divider_sc.png)
 

@@ -139,7 +139,8 @@ ss_cold, tt and ff_hot. About 48 fF a plate of wiring, junctions and the 17 fF b
 plates does not follow the MIM, whose unit the same bench reads at 61.3, 53.0 and 45.5 fF (+16 % and -14 %,
 against the plan's +12 and -11 %), so the balance spreads by 1.27 % and the reading by 0.63 %. No whole or
 half unit of cM puts all three corners within the 0.25 % of the gain budget. With the DAC at 124 units,
-the tt balance rounded, the core's row read -0.17 to +0.52 % (commit bd231db); the DAC stays at 119 units
-while the converter benches keep the schematic core (note "The extracted core in the converter benches"). What would still close it: less fixed
+the tt balance rounded, the core's row read -0.17 to +0.52 % (commit bd231db). The converter benches now
+simulate the extraction with the DAC at 125 units, which centre the converter's readings; against them the
+core's row reads +0.33 to +0.92 % (note "The extracted core in the converter benches"). What would still close it: less fixed
 load a plate (larger units for the reference array, whose wiring would then be a smaller share), or a DAC
 drawn with the same unit, whose 0.85 fF a unit between its plates would then follow the reference's.

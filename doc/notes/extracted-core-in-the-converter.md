@@ -59,10 +59,20 @@ copy share 0.33 fF. The x weight reads 3.06 units against 3.23 before, 0.975 of 
 The clean-clone CI run of commit d3e4834 (int2 over 12 units, DAC at 124 units, the extraction in every
 bench that uses the divider) read the start-up drive ratio at 0.826 (tt), 0.873 (ss_cold) and 0.909
 (ff_hot), the bit density error at 0.0078, 0.0059 and 0.0098, and the reading at -0.633, -0.236 and
--1.142 %. The start-up is mended; the reading at ff_hot still misses its 1 %, since the core's spread over
+-1.142 %. The start-up is mended; the reading at ff_hot still missed its 1 %, since the core's spread over
 the corners (1.23 %, note "Channel routing of the drawn core loads the reference plates") adds to the
-reading's own, so the converter benches keep the schematic core until cM is centred on the corners. The six
-start-up runs with mismatch were stopped unfinished after 2 hours of CI.
+reading's own. The six start-up runs with mismatch were stopped unfinished after 2 hours of CI (note
+"Offset test elements slow the extracted start-up run").
+
+## cM on the extraction
+
+With 124 units every corner read 0.8 to 1.0 % below the core bench's prediction (K_eff cL_eff against cM,
+halved for the square root): -0.82 % at tt, -0.75 % at ss_cold and -0.98 % at ff_hot, against about -0.5 %
+on the schematic core. The extraction therefore costs about 0.3 to 0.45 % of reading that the core bench does
+not see; its cause is not isolated (page "Reading error budget", section On the extracted core). The reading
+moves by half of a unit's share, about 0.40 % a unit, so 125 units centre the three corners. `signoff sim`
+of the converter on the extraction with 125 units read -0.276 % (tt), +0.143 % (ss_cold) and -0.724 %
+(ff_hot), with 408 uW at tt, and the converter benches keep the extraction.
 
 Before this fix, a drawing that was tried and not kept moved the adders' x plates into the reference array (a column each
 under their two tgates) and turned the nr tgates round so that the comparator nodes run in the lower
