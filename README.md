@@ -51,29 +51,34 @@ clk --> clockgen: p1 p1d p2 p2d, chopping clock at fs/2      ibias --> bias --> 
 
 ## Results
 
-Figures come from schematic simulations with junction areas and estimated wire loads, at the corners tt
-(1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high) and ff_hot (ff, 1.98 V, 70 C, res and cap low).
-Each transistor figure is from the clean-clone CI run (`signoff run` of the configuration in
-`signoff/trms.toml`) on commit 53f94b8, the loop of the crest grid with the schematic divider core (see Run
-time), and names its bench.
+Figures come from the divider core's extraction (section Drawn core) and schematic simulations of the other
+blocks with junction areas and estimated wire loads, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
+0 C, res and cap high) and ff_hot (ff, 1.98 V, 70 C, res and cap low). Each transistor figure is from the
+clean-clone CI run (`signoff run` of the configurations in `signoff/`) on commit b37cc77, with the extracted
+core in every bench that uses the divider and the multiplying DAC at 125 units (see Run time), and names its
+bench. signoff labels these rows "on the schematic" because the blocks other than the core are schematics.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| reading_tt, reading (implied rms at 100 mVrms, 512 cycles between zero crossings) | within 1 % | -0.457 % | -0.409 % | -0.569 % | schematic, bench converter |
-| power (512 cycles) | at most 470 uW | 407.3 uW | (356.2 uW) | (471.8 uW) | schematic, bench converter; only tt is a row |
-| startup (drive ratio, worst of 10 and 200 mVrms, 256 cycles) | at least 0.5 | 0.887 | 0.570 | 0.801 | schematic, bench startup |
-| bit_density (divider at +0.5 and -0.5, 512 cycles) | at most 0.01 | 0.000 | 0.000 | 0.002 | schematic core, bench divider; the row asks for the extracted core (section Drawn core) |
-| startup_mismatch (the project's own row: drive ratio at 10 mVrms, 128 cycles, six samples of the kit's mismatch) | at least 0.5 | 0.629 (six samples from 0.629 to 0.760) | not run | not run | schematic, bench startup_mismatch; the offsets of each sample are in note "Integrator reset and chopping clock at start-up" |
+| reading_tt, reading (implied rms at 100 mVrms, 512 cycles between zero crossings) | within 1 % | -0.276 % | +0.143 % | -0.724 % | extracted core, bench converter |
+| power (512 cycles) | at most 470 uW | 408.2 uW | (357.6 uW) | (471.2 uW) | extracted core, bench converter; only tt is a row |
+| startup (drive ratio, worst of 10 and 200 mVrms, 256 cycles) | at least 0.5 | 0.819 | 0.873 | 0.909 | extracted core, bench startup |
+| bit_density (divider at +0.5 and -0.5, 512 cycles) | at most 0.01 | 0.0078 | 0.0059 | 0.0098 | extracted core, bench divider: +0.492, +0.494, +0.490 at +0.5 and -0.502, -0.500, -0.502 at -0.5, no decision against its adder's sign |
+| startup_mismatch (the project's own row: drive ratio at 10 mVrms, 128 cycles, six samples of the kit's mismatch) | at least 0.5 | **0.495 in sample 5, missed** (0.671 to 0.772 in the other five) | not run | not run | extracted core, bench startup_mismatch; pending, offsets by sample in note "Offset test elements slow the extracted start-up run" |
 | chop_mismatch (the project's own row: the chopping clock toggles in every period under the converter's solver settings, 30 samples of the kit's mismatch) | 1 in every sample | 1 in all 30 | not run | not run | schematic, bench chopclock |
-| int1_phase_margin, lower of both copies | at least 60 deg | 74.0 | 67.0 | 93.3 | schematic OTA with the drawn core's extracted loads on vg1p, vg1n, o1p and o1n, bench ota_int1 |
-| int2_phase_margin | at least 60 deg | 93.3 | 105.4 | 98.8 | schematic, bench ota_int2 |
-| filter_phase_margin | at least 60 deg | 78.6 | 86.6 | 93.4 | schematic, bench ota_filter |
-| int1_settling, full-scale step | at most 0.05 % | 0.0017 % | 0.0088 % | 0.0005 % | as int1_phase_margin, bench ota_int1 |
-| int2_settling | at most 0.05 % | 0.0051 % | 0.0013 % | 0.0088 % | schematic, bench ota_int2 |
-| filter_settling | at most 0.05 % | 0.0044 % | 0.014 % | 0.0032 % | schematic, bench ota_filter |
+| int1_phase_margin, lower of both copies | at least 60 deg | 74.8 | 67.8 | 93.3 | schematic OTA with the drawn core's extracted loads on vg1p, vg1n, o1p and o1n, bench ota_int1 |
+| int2_phase_margin | at least 60 deg | 92.9 | 105.1 | 98.1 | schematic, bench ota_int2 (int2 over 12 units) |
+| filter_phase_margin | at least 60 deg | 78.8 | 87.2 | 93.5 | schematic, bench ota_filter (DAC at 125 units) |
+| int1_settling, full-scale step | at most 0.05 % | 0.0038 % | 0.0093 % | 0.0002 % | as int1_phase_margin, bench ota_int1 |
+| int2_settling | at most 0.05 % | 0.0046 % | 0.0033 % | 0.0004 % | schematic, bench ota_int2 |
+| filter_settling | at most 0.05 % | 0.0064 % | 0.013 % | 0.0034 % | schematic, bench ota_filter |
 | prbs_sequence (the project's own row) | 0 wrong bits | 0 | 0 | 0 | schematic, bench prbs, 80 bits from rst |
-| divider_sc core_gain (K_eff cL_eff of the extraction against the DAC's 119 units, signoff/divider_sc.toml) | within 0.25 % | -1.92 % | -1.55 % | -2.18 % | extracted core, bench core; open (section Drawn core) |
-| divider_sc copy_split (copies A and B) | at most 0.05 % | 0.024 % | 0.019 % | 0.022 % | extracted core, bench core |
+| divider_sc core_gain (K_eff cL_eff of the extraction against the DAC's 125 units, signoff/divider_sc.toml) | within 0.25 % | +0.60 % | +0.92 % | +0.33 % | extracted core, bench core; open (section Drawn core) |
+| divider_sc copy_split (copies A and B) | at most 0.05 % | 0.027 % | 0.042 % | 0.039 % | extracted core, bench core |
+
+On the schematic core (CI of commit 53f94b8, DAC at 119 units) the same benches read the reading at -0.457,
+-0.409 and -0.569 %, startup 0.887, 0.570 and 0.801, bit_density 0, 0 and 0.002, and startup_mismatch 0.629
+to 0.760 in six samples of other draws.
 
 The converter bench's sine now starts at -22.5 degrees, so that both ends of the reading window fall on zero
 crossings, where the share of int1's unconverted charge in the charge sums, x*v1/(a1*K*y) at each end, is nil. On
@@ -164,39 +169,43 @@ The multiplying DAC holds 125 units a copy. K_eff cL_eff of the extraction reads
 over the corners, but the converter on the extraction reads 0.8 to 1.0 % below what the core bench predicts
 (0.4 to 0.6 % on the schematic core; page "Reading error budget", section On the extracted core). With 124
 units, K_eff cL_eff at tt in whole units, the reading at ff_hot missed its 1 % (CI of commit d3e4834); with
-125 units, which centre the three readings, `signoff sim` of the converter read:
+125 units, which centre the three readings, `signoff sim` of the converter and the clean-clone CI run of
+commit b37cc77 read the same figures:
 
 | figure | row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | reading, DAC at 124 units (CI of d3e4834) | within 1 % | -0.633 % | -0.236 % | -1.142 % |
-| reading, DAC at 125 units (signoff sim, extraction) | within 1 % | -0.276 % | +0.143 % | -0.724 % |
+| reading, DAC at 125 units (CI of b37cc77, extraction) | within 1 % | -0.276 % | +0.143 % | -0.724 % |
 | core_gain at 125 units (core bench) | within 0.25 % | +0.60 % | +0.92 % | +0.33 % |
 
 This cM is provisional: the issue on the exact reading sets it from an error budget with a column for each
 corner. The start-up with mismatch now runs the start-up alone: the offset test's elements on int1's OTA
 inputs made every step of the extracted converter many times slower, and the offsets of a sample are
 measured by the design bench startup_offsets (note "Offset test elements slow the extracted start-up run").
+On the extraction one of the six samples reads 0.495 against the row's 0.5; its cause is not found, and
+the row stands in `signoff/pending` with its figure.
 
 ![divider_sc as drawn (layout/plot.py)](doc/layout_divider_sc.png)
 
 ## Run time
 
-`bash .ci/run` in a clean clone of commit 53f94b8 (empty HOME) exited 0: `make test` took 2673 s (45 minutes)
-on 8 cores. signoff printed SIGNOFF OPEN for divider_sc (DRC, LVS and extraction passed; copy_split met,
-core_gain open) and for trms (14 of 19 spec items passed, both planted circuit faults caught), with every open
-item in `signoff/pending`, and the 192 pytest cases passed. The wall time of each bench run, as
-`benches/walltime.py` printed it:
+`bash .ci/run` in a clean clone of commit b37cc77 (empty HOME) exited 0 after 3116 s (52 minutes): `make
+test` took 3105 s on 8 cores, with one further ngspice run of the start-up (at nice 19) on the machine for
+most of it. signoff printed SIGNOFF OPEN for divider_sc (DRC, LVS and extraction passed; copy_split met,
+core_gain and its layout fault open) and for trms (13 of 19 spec items passed, both planted circuit faults
+caught), with every open item in `signoff/pending`, and the 192 pytest cases passed. The wall time of each
+bench run, as `benches/walltime.py` printed it:
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| converter (one ngspice) | 2163 s | 2034 s | 2047 s |
-| divider (two ngspice side by side) | 2113 s | 1772 s | 1871 s |
-| startup (two ngspice side by side) | 1232 s | 1033 s | 940 s |
-| startup_mismatch, six samples at tt | 298 to 511 s | | |
-| chopclock, 30 samples at tt | not kept from this run | | |
-| ota_filter, ota_int1, ota_int2, prbs, core of divider_sc (range over the three corners) | 122 to 142 s, 99 to 109 s, 78 to 81 s, 56 to 67 s, 27 to 28 s | | |
+| converter (one ngspice) | 2644 s | 2287 s | 2590 s |
+| divider (two ngspice side by side) | 2115 s | 1968 s | 2139 s |
+| startup (two ngspice side by side) | 1373 s | 1266 s | 1228 s |
+| startup_mismatch, six samples at tt | 449 to 699 s | | |
+| chopclock, 30 samples at tt | 3 to 5 s each | | |
+| ota_filter, ota_int1, ota_int2, prbs, core of divider_sc (range over the three corners) | 103 to 139 s, 99 to 117 s, 72 to 99 s, 59 to 64 s, 27 to 34 s | | |
 
-The sum of the wall times is 18,811 s (314 minutes), and the divider and startup runs use two cores each,
+The sum of the trms wall times is 22,217 s (370 minutes), and the divider and startup runs use two cores each,
 so a machine with 2 cores would need well over the CI budget. `make timing` measured 3.1 s a cycle at tt
 for the converter on its own (commit 34fa9e0). The packets bench (about 3 minutes a corner) is run with
 `signoff sim`, since no row reads it (page "Reading error budget"). `make loop`, outside CI, took 530 s on

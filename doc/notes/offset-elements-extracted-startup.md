@@ -64,8 +64,10 @@ core's table in note "Integrator reset and chopping clock at start-up". Sample 5
 samples 1 and 3 read +0.90 and -0.95 in the first part and about +0.9 in the second. A rerun of sample 5
 that saved the integrators (same draws, same figure) shows the bit held at 0 from the reset's end to cycle
 29 while the input, starting from its zero crossing, rose from 2.3 to 9.6 mV: v1 swings by 7 to 9 mV from
-one cycle to the next with the chopping clock, about the int1 OTA's 3.2 mV offset twice over onto int1's
-virtual-ground capacitance (the extraction puts 331 and 334 fF from vg1p and vg1n to ground, junctions
-included, benches/ota_int1_loads.inc), and v2 falls to -38 mV by cycle 20 before the loop takes over. This cause is read from one run
-and not confirmed by a run with less capacitance on the virtual grounds, so it is not yet a finding; the row
-stays in `signoff/pending` with its figure.
+one cycle to the next with the chopping clock, and v2 falls to -38 mV by cycle 20 before the loop takes
+over. A first guess was the int1 OTA's offset (+3.2 mV) chopped onto the extracted capacitance from the
+virtual grounds to ground (331 and 334 fF, junctions included, benches/ota_int1_loads.inc). A rerun of
+sample 5 with the 262 and 265 fF of wiring from vg1n and vg1p to vss cut to 5 fF in the extracted netlist
+read 0.468, lower, so that capacitance is not the cause. The cause is not found and no fix is tried yet;
+the row stays in `signoff/pending` with its figure. The clean-clone CI run of commit b37cc77 read the same
+six figures.
