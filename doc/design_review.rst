@@ -321,8 +321,10 @@ the order, the adder, the dither's source and the overload path stay, so no furt
        reference array (6.8 fF on each comparator node, CI of d3e4834) the start-up reads 0.826 to 0.909
        and the bit density 0.0059 to 0.0098, but the reading at ff_hot -1.142 %. With cM at 125 units the
        converter on the extraction reads -0.28, +0.14 and -0.72 % (tt, ss_cold, ff_hot); every bench that
-       uses the divider simulates the extraction (README, Drawn core).
-     - fixed: the extraction is in the converter benches; the core's own row stays open (DR33)
+       uses the divider simulates the extraction (README, Drawn core). startup_mismatch reads 0.495 in one
+       of six samples on the extraction (note "Offset test elements slow the extracted start-up run").
+     - fixed: the extraction is in the converter benches; the core's own row (DR33) and startup_mismatch
+       stay open
    * - DR27
      - The OTAs' CMFB refresh switches are minimum NMOS devices, about 240 MOhm at 1.08 V at ss_cold, so
        the common mode follows the signal at large swing (the filter OTA climbed to +21 mV at 200 mVrms).

@@ -68,6 +68,9 @@ one cycle to the next with the chopping clock, and v2 falls to -38 mV by cycle 2
 over. A first guess was the int1 OTA's offset (+3.2 mV) chopped onto the extracted capacitance from the
 virtual grounds to ground (331 and 334 fF, junctions included, benches/ota_int1_loads.inc). A rerun of
 sample 5 with the 262 and 265 fF of wiring from vg1n and vg1p to vss cut to 5 fF in the extracted netlist
-read 0.468, lower, so that capacitance is not the cause. The cause is not found and no fix is tried yet;
+read 0.468, lower, so that capacitance is not the cause. The same run with every time step at most 20 ns
+(100 ns in the bench) read 0.493, so the bench's step does not make the miss either; a run at reltol 1e-4
+had not finished after an hour and was stopped. The cause is not found
+and no fix is tried yet;
 the row stays in `signoff/pending` with its figure. The clean-clone CI run of commit b37cc77 read the same
 six figures.
