@@ -9,9 +9,7 @@ Input offsets of the comparators and OTAs under the kit's mismatch
 .include top/divider.spice
 .include top/trms.spice
 .option klu method=gear reltol=2e-3 trtol=20
-.param fs=256k rms=0.01 test=1
-* test=1 holds the test switches closed (tctl below); reset for two cycles
-.param trst={(8-6*test)/fs}
+.param fs=256k rms=0.01
 * comparator ramp: -20 to +20 mV from cycle 4 to 10, back to -20 mV at cycle 16
 .param ramp=20m tup={4/fs} tmid={10/fs} span={6/fs}
 * OTA servos: integration from cycle 3, proportional and integral gains
@@ -32,7 +30,7 @@ rinp inps inp 1k
 rinn inns inn 1k
 
 * reset for the first two cycles
-vrst rst 0 pwl(0 {vdd} {trst} {vdd} {trst+5n} 0)
+vrst rst 0 pwl(0 {vdd} {2/fs} {vdd} {2/fs+5n} 0)
 
 xdut inp inn avgp avgn clk rst ibias d vdd 0 trms
 cd d 0 100f
@@ -44,53 +42,51 @@ cd d 0 100f
 .ic v(padp)={vdd/2} v(padn)={vdd/2} v(avgp)={vdd/2} v(avgn)={vdd/2}
 
 * ---- test elements ----
-* Top-level switches, closed (1 ohm) while test=1, reach the flattened inner nodes by their hierarchical
-* names. Nothing behavioural reads a circuit node directly; it reads top-level copies taken through
-* switches, and each forced node has its own source. This deck once ran the start-up after alterparam
-* test=0 and reset, with the switches open at 1e15 ohm; there, behavioural sources reading the circuit,
-* or one source for two nodes, made the run many times slower or fail in the supply ramp.
-vtest tctl 0 {test}
-.model tsw sw vt=0.5 vh=0 ron=1 roff=1e15
+* 1 ohm resistors reach the flattened inner nodes by their hierarchical names. Nothing behavioural reads
+* a circuit node directly; it reads top-level copies taken through resistors, and each forced node has
+* its own source. (This deck once ran the start-up after alterparam and reset with these elements open at
+* 1e15 ohm; there, behavioural sources reading the circuit, or one source for two nodes, made the run many
+* times slower or fail in the supply ramp.)
 
 * copies of the references and of the OTAs' outputs, 1e12 ohm to ground
-sxvcm xdut.vcm xvcm tctl 0 tsw
+rtxvcm xdut.vcm xvcm 1
 rxvcm xvcm 0 1e12
-sxvcmi xdut.vcmi xvcmi tctl 0 tsw
+rtxvcmi xdut.vcmi xvcmi 1
 rxvcmi xvcmi 0 1e12
-sxb1p xdut.xdivider.b1p xb1p tctl 0 tsw
+rtxb1p xdut.xdivider.b1p xb1p 1
 rxb1p xb1p 0 1e12
-sxb1n xdut.xdivider.b1n xb1n tctl 0 tsw
+rtxb1n xdut.xdivider.b1n xb1n 1
 rxb1n xb1n 0 1e12
-sxo2p xdut.xdivider.o2p xo2p tctl 0 tsw
+rtxo2p xdut.xdivider.o2p xo2p 1
 rxo2p xo2p 0 1e12
-sxo2n xdut.xdivider.o2n xo2n tctl 0 tsw
+rtxo2n xdut.xdivider.o2n xo2n 1
 rxo2n xo2n 0 1e12
-sxbfp xdut.bfp xbfp tctl 0 tsw
+rtxbfp xdut.bfp xbfp 1
 rxbfp xbfp 0 1e12
-sxbfn xdut.bfn xbfn tctl 0 tsw
+rtxbfn xdut.bfn xbfn 1
 rxbfn xbfn 0 1e12
 
 * rectifier hold held low, so that no overload puts the integrators in reset during the test
-shold xdut.xdivider.hold 0 tctl 0 tsw
+rthold xdut.xdivider.hold 0 1
 
 * comparators A and B: inputs at vcm plus and minus half a slow triangular ramp (no pwl, so no
 * breakpoints are left in the start-up run)
-bramp cramp 0 v = {test*ramp}*max(-1, 1 - 2*abs(time - {tmid})/{span})
+bramp cramp 0 v = {ramp}*max(-1, 1 - 2*abs(time - {tmid})/{span})
 bcap fcap 0 v = v(xvcm) + 0.5*v(cramp)
 bcan fcan 0 v = v(xvcm) - 0.5*v(cramp)
 bcbp fcbp 0 v = v(xvcm) + 0.5*v(cramp)
 bcbn fcbn 0 v = v(xvcm) - 0.5*v(cramp)
-scap xdut.xdivider.cmpap fcap tctl 0 tsw
-scan xdut.xdivider.cmpan fcan tctl 0 tsw
-scbp xdut.xdivider.cmpbp fcbp tctl 0 tsw
-scbn xdut.xdivider.cmpbn fcbn tctl 0 tsw
+rtcap xdut.xdivider.cmpap fcap 1
+rtcan xdut.xdivider.cmpan fcan 1
+rtcbp xdut.xdivider.cmpbp fcbp 1
+rtcbn xdut.xdivider.cmpbn fcbn 1
 
 * OTA servos: an ideal PI controller drives the differential input at vcmi so that the differential
 * output averages zero. The OTA's unity gain is near 4.5 MHz, so kp puts the loop's crossover near
 * 100 kHz, and the integral's zero at a quarter of it. Linear controlled sources only: with min and
 * max of node voltages in behavioural sources the start-up run crawled even with the switches open.
 * The integrals, 1 pF each, are held at zero until cycle 3, once bias and references are up.
-bhold ihold 0 v = {test}*(1 - min(1, max(0, (time - {ton})/1e-6)))
+bhold ihold 0 v = (1 - min(1, max(0, (time - {ton})/1e-6)))
 .model tswi sw vt=0.5 vh=0 ron=1k roff=1e15
 * first integrator OTA, inputs a1p/a1n after the input chopper, outputs b1p/b1n before the output chopper
 gi1 0 int1 xb1p xb1n {1p*ki}
@@ -101,8 +97,8 @@ ekp1 kp1 0 xb1p xb1n {-kp}
 evd1 vd1 kp1 int1 0 -1
 ef1p f1p xvcmi vd1 0 0.5
 ef1n f1n xvcmi vd1 0 -0.5
-s1p xdut.xdivider.a1p f1p tctl 0 tsw
-s1n xdut.xdivider.a1n f1n tctl 0 tsw
+rt1p xdut.xdivider.a1p f1p 1
+rt1n xdut.xdivider.a1n f1n 1
 * second integrator OTA, inputs vg2p/vg2n, outputs o2p/o2n
 gi2 0 int2 xo2p xo2n {1p*ki}
 cint2 int2 0 1p
@@ -112,8 +108,8 @@ ekp2 kp2 0 xo2p xo2n {-kp}
 evd2 vd2 kp2 int2 0 -1
 ef2p f2p xvcmi vd2 0 0.5
 ef2n f2n xvcmi vd2 0 -0.5
-s2p xdut.xdivider.vg2p f2p tctl 0 tsw
-s2n xdut.xdivider.vg2n f2n tctl 0 tsw
+rt2p xdut.xdivider.vg2p f2p 1
+rt2n xdut.xdivider.vg2n f2n 1
 * filter OTA, inputs afp/afn after its input chopper, outputs bfp/bfn before its output chopper
 gif 0 intf xbfp xbfn {1p*ki}
 cintf intf 0 1p
@@ -123,8 +119,8 @@ ekpf kpf 0 xbfp xbfn {-kp}
 evdf vdf kpf intf 0 -1
 effp ffp xvcmi vdf 0 0.5
 effn ffn xvcmi vdf 0 -0.5
-sfp xdut.afp ffp tctl 0 tsw
-sfn xdut.afn ffn tctl 0 tsw
+rtfp xdut.afp ffp 1
+rtfn xdut.afn ffn 1
 
 .control
 set num_threads=1
