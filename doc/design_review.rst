@@ -423,3 +423,9 @@ the order, the adder, the dither's source and the overload path stay, so no furt
      - Loop choice, section Beside the row: +0.102 % FS at 500 Hz, +0.324 % FS at 2 kHz (bit-true loop).
        The datasheet states them.
      - fixed in the loop study; the datasheet is not written
+   * - DR38
+     - README readings under the CI solver setting read as gain, and no source or clock is named.
+     - medium
+     - Readings marked about 0.6 % low, and the port table states the source and clock.
+     - None, documents only.
+     - fixed

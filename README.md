@@ -41,9 +41,9 @@ clk --> clockgen: p1 p1d p2 p2d, chopping clock at fs/2      ibias --> bias --> 
 
 | port | direction | function |
 |---|---|---|
-| inp, inn | in | differential input, common mode VDD/2, 200 mVrms full scale |
+| inp, inn | in | differential input, common mode VDD/2, 200 mVrms full scale. The figures assume a source of at most 1 kOhm a side with no capacitor at the pins |
 | avgp, avgn | out | differential output y, with C_avg across the pins |
-| clk | in | 256 kHz clock |
+| clk | in | 256 kHz clock, 50 % duty cycle, edges of 5 ns or faster (each half of the period makes one phase) |
 | rst | in | high: integrators reset, rectifier hold cleared, DAC blocked, dither register seeded |
 | ibias | in | 5 uA bias current into the pin |
 | d | out | divider bit of copy A, decided at the end of p1 |
@@ -60,7 +60,7 @@ bench. signoff labels these rows "on the schematic" because the blocks other tha
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| reading_tt, reading (implied rms at 100 mVrms, 512 cycles between zero crossings) | within 1 % | -0.276 % | +0.143 % | -0.724 % | extracted core, bench converter |
+| reading_tt, reading (implied rms at 100 mVrms, 512 cycles between zero crossings) | within 1 % | -0.276 % | +0.143 % | -0.724 % | extracted core, bench converter, under the CI solver setting (gear, reltol 2e-3, trtol 20), which reads about 0.6 % low (a pair of 128-cycle runs at tt on commit 4bec831, note "The CI solver settings read the converter about 0.6 % low"), so these figures do not give the converter's gain |
 | power (512 cycles) | at most 470 uW | 408.2 uW | (357.6 uW) | (471.2 uW) | extracted core, bench converter; only tt is a row |
 | startup (drive ratio, worst of 10 and 200 mVrms, 256 cycles) | at least 0.5 | 0.819 | 0.873 | 0.909 | extracted core, bench startup |
 | bit_density (divider at +0.5 and -0.5, 512 cycles) | at most 0.01 | 0.0078 | 0.0059 | 0.0098 | extracted core, bench divider: +0.492, +0.494, +0.490 at +0.5 and -0.502, -0.500, -0.502 at -0.5, no decision against its adder's sign |
@@ -110,9 +110,7 @@ static latch at the p2 edge under the CI solver settings; the latch is dynamic n
 six samples: the integrator reset left 18 to 40 times the OTA's offset on the integrating capacitors, and in
 one sample the chopping clock's static divide-by-two flipped in a coarse time step and stopped. The OTA now
 shorts its first stage during the reset, and the divide-by-two is dynamic (note "Integrator reset and
-chopping clock at start-up"). One converter run at reltol 1e-4 (commit 4bec831)
-read 0.60 % higher than the CI settings over the same 128 cycles (note "The CI solver settings read the
-converter about 0.6 % low"). The page "Reading error budget"
+chopping clock at start-up"). The page "Reading error budget"
 splits the reading error by cause at tt and ss_cold, and the page "Crossing runs" gives the block benches at the
 crossings of the specification's ranges (`make crossings` on commit 4674f17, schematic, the chopping clock under coarse steps added), where every block met
 its targets. At the fast hot crossings the OTAs' loop gain at 10 Hz reads only 8 to 34 dB, because the leakage
@@ -169,13 +167,13 @@ The multiplying DAC holds 125 units a copy. K_eff cL_eff of the extraction reads
 over the corners, but the converter on the extraction reads 0.8 to 1.0 % below what the core bench predicts
 (0.4 to 0.6 % on the schematic core; page "Reading error budget", section On the extracted core). With 124
 units, K_eff cL_eff at tt in whole units, the reading at ff_hot missed its 1 % (CI of commit d3e4834); with
-125 units, which centre the three readings, `signoff sim` of the converter and the clean-clone CI run of
+125 units, which centre the three readings under the CI solver setting, `signoff sim` of the converter and the clean-clone CI run of
 commit b37cc77 read the same figures:
 
 | figure | row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| reading, DAC at 124 units (CI of d3e4834) | within 1 % | -0.633 % | -0.236 % | -1.142 % |
-| reading, DAC at 125 units (CI of b37cc77, extraction) | within 1 % | -0.276 % | +0.143 % | -0.724 % |
+| reading under the CI solver setting, about 0.6 % low (section Results), DAC at 124 units (CI of d3e4834) | within 1 % | -0.633 % | -0.236 % | -1.142 % |
+| reading under the CI solver setting, about 0.6 % low (section Results), DAC at 125 units (CI of b37cc77, extraction) | within 1 % | -0.276 % | +0.143 % | -0.724 % |
 | core_gain at 125 units (core bench) | within 0.25 % | +0.60 % | +0.92 % | +0.33 % |
 
 This cM is provisional: the issue on the exact reading sets it from an error budget with a column for each

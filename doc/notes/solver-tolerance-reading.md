@@ -17,4 +17,6 @@ Not quantisation: in the bit-true loop at 100 mVrms, 196 windows of 128 cycles r
 
 ## Fix
 
-None in the circuit. The reading rows are judged with the CI settings, whose -0.40 %, -0.35 % and -0.72 % at tt, ss_cold and ff_hot (512 cycles) include this bias; were the bias the same at every corner and over 512 cycles, the tight readings would lie near +0.20 %, +0.25 % and -0.12 %, inside the same limit. That extrapolation is not measured. The page "Reading error budget" names this share.
+None in the circuit. The reading rows are judged with the CI settings. On the extracted core with the multiplying DAC at 125 units (clean-clone CI of b37cc77, 512 cycles) they read -0.276 %, +0.143 % and -0.724 % at tt, ss_cold and ff_hot. Were the bias 0.60 % at every corner and over 512 cycles, the tight readings would lie near +0.32 %, +0.74 % and -0.12 %. That is inside the reading rows' 1 %, but at ss_cold outside the 0.5 % of the gain error row. The extrapolation is not measured, and no pair of runs was made at ss_cold.
+
+So the README gives the reading figures as readings under the CI settings, not as the converter's gain, and the gain error row in `signoff/pending` says that it may already be missed at ss_cold. The page "Reading error budget" names the solver's share.
