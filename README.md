@@ -167,13 +167,13 @@ The multiplying DAC holds 125 units a copy. K_eff cL_eff of the extraction reads
 over the corners, but the converter on the extraction reads 0.8 to 1.0 % below what the core bench predicts
 (0.4 to 0.6 % on the schematic core; page "Reading error budget", section On the extracted core). With 124
 units, K_eff cL_eff at tt in whole units, the reading at ff_hot missed its 1 % (CI of commit d3e4834); with
-125 units, which centre the three readings under the CI solver setting, `signoff sim` of the converter and the clean-clone CI run of
+125 units, which centre the three readings under the CI solver setting (about 0.6 % low, section Results), `signoff sim` of the converter and the clean-clone CI run of
 commit b37cc77 read the same figures:
 
 | figure | row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| reading under the CI solver setting, about 0.6 % low (section Results), DAC at 124 units (CI of d3e4834) | within 1 % | -0.633 % | -0.236 % | -1.142 % |
-| reading under the CI solver setting, about 0.6 % low (section Results), DAC at 125 units (CI of b37cc77, extraction) | within 1 % | -0.276 % | +0.143 % | -0.724 % |
+| reading under the CI solver setting, DAC at 124 units (CI of d3e4834) | within 1 % | -0.633 % | -0.236 % | -1.142 % |
+| reading under the CI solver setting, DAC at 125 units (CI of b37cc77, extraction) | within 1 % | -0.276 % | +0.143 % | -0.724 % |
 | core_gain at 125 units (core bench) | within 0.25 % | +0.60 % | +0.92 % | +0.33 % |
 
 This cM is provisional: the issue on the exact reading sets it from an error budget with a column for each
