@@ -237,6 +237,9 @@ def build():
         for (t0, t1) in (L.PTAP_Y, L.NTAP_Y):
             cy = (t0 + t1 - L.CUT) / 2
             band(L.LI, cy, cy + L.CUT)
+    # the p+ tap runs to both ends of the row: its psdm goes on 0.125 past each end (psd.5a)
+    for x0, x1 in ((gaps[0][0] - L.IMPLANT_ENC, gaps[0][0]), (row_x1, row_x1 + L.IMPLANT_ENC)):
+        rect(top, L.PSDM, x0, row_y, x1, row_y + L.PTAP_Y[1] + L.IMPLANT_ENC)
     # met1 rails: the whole row, and on to the left for the vss tie
     rail_x0 = 0.5
     rect(top, M1, rail_x0, row_y + L.VSS_RAIL[0], row_x1, row_y + L.VSS_RAIL[1])

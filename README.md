@@ -131,6 +131,12 @@ of 5 um MIM units in dummy rings and one row of the 126 switch leaves of `layout
 | reference array, 21 columns of up to 20 units | int1's reference (20 units a net) and input (4), the adders' dither plates (4), one column a net, mirrored about the centre; right of them the adders' x plates (3), whose top plate is the comparator node | one met4 strap up each column to its tgates, which sit in the row straight above it; bottom plates on buses below, risers to the lower channel; the x inputs' bottom plates on met4 risers to the top of the upper channel |
 | switch row | the tgates and nswitches | met2 stubs to a lower and an upper channel of met3 tracks; the bottom plates' nswitches and the reference array's tgates take their ctl nets on local tracks under the row |
 
+The row's p+ tap runs to both ends of the row, and its psdm goes on 0.125 um past each end (psd.5a of the
+SKY130 periphery rules). signoff's DRC passed the drawing with the tap flush with its psdm at those ends (CI of
+commit bb8c9f5), and the kit's KLayout deck as installed here has no nsd.5a or psd.5a rule, so
+`tests/test_layout.py` checks on the drawing that each diffusion and tap lies 0.125 um inside its own
+implant, except on a side where the other implant takes over.
+
 `signoff run signoff/divider_sc.toml` passes Magic and KLayout DRC and netgen LVS, extracts the core and
 runs its own bench (`benches/core.sp`, 32 cycles) on the extraction at every corner: the charge that each
 copy takes from the reference pins per volt of y (cL_eff), the reference-to-input ratio K_eff and their
@@ -222,7 +228,7 @@ On a fresh machine, two commands set up and run everything:
 | command | what it does |
 |---|---|
 | `make run` | the main job: the whole converter at tt, 100 mVrms at 1 kHz, 512 cycles, in `build/run`. It says first that it takes about 30 minutes, passes on what `signoff sim` prints, and ends with reading_error_pct, power_uw and the run folder; it exits 0 once the converter has printed both figures (signoff sim itself exits 1 while the agreement row has no figure) |
-| `bash .ci/run` | the tests: installs what it uses, then `make test`, which draws the core (`make layout`), runs `signoff run` whole on each configuration in `signoff/` and the pytest cases of the measurement code |
+| `bash .ci/run` | the tests: installs what it uses, then `make test`, which draws the core (`make layout`), runs `signoff run` whole on each configuration in `signoff/` and the pytest cases of the measurement code and of the drawing's implants |
 
 Further make targets, outside CI: `make loop` regenerates the loop study, `make tables` the gm/ID and delay
 tables, `make timing` times 16 converter cycles, and `make crossings` runs the block benches at the
