@@ -132,10 +132,9 @@ of 5 um MIM units in dummy rings and one row of the 126 switch leaves of `layout
 | switch row | the tgates and nswitches | met2 stubs to a lower and an upper channel of met3 tracks; the bottom plates' nswitches and the reference array's tgates take their ctl nets on local tracks under the row |
 
 The row's p+ tap runs to both ends of the row, and its psdm goes on 0.125 um past each end (psd.5a of the
-SKY130 periphery rules). signoff's DRC passed the drawing with the tap flush with its psdm at those ends (CI of
-commit bb8c9f5), and the kit's KLayout deck as installed here has no nsd.5a or psd.5a rule, so
+SKY130 periphery rules). The kit's KLayout deck as installed here has no nsd.5a or psd.5a rule, so
 `tests/test_layout.py` checks on the drawing that each diffusion and tap lies 0.125 um inside its own
-implant, except on a side where the other implant takes over.
+implant, except on a side where the other implant takes over (note "The row's p+ tap ended flush with its psdm").
 
 `signoff run signoff/divider_sc.toml` passes Magic and KLayout DRC and netgen LVS, extracts the core and
 runs its own bench (`benches/core.sp`, 32 cycles) on the extraction at every corner: the charge that each
